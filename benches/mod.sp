@@ -1,0 +1,51 @@
+Rione whole modulator at -6 dBFS
+* Power-up at full supply (uic), reset until 1 us, 2 us start-up window, 32 warm-up cycles, then the
+* 128-cycle record that rione.modpost demodulates.
+
+.include $ROOT/cells/res1.spice
+.include $ROOT/cells/res2.spice
+.include $ROOT/cells/quant.spice
+.include $ROOT/cells/rione.spice
+
+* Device under test, trim at the untrimmed default (code 16)
+Xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst 0 0 0 0 vdd dp dn rione
+
+* Supply, references and bias
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 1.4
+Vrefn vrefn 0 0.4
+Vcm vcm 0 0.9
+Ibias ibias 0 20u
+
+* Input: 8.25 MHz, 0.5 V differential peak, through 2 x 100 ohm
+Vinp sinp 0 sin(0.9 0.25 8.25meg)
+Vinn sinn 0 sin(0.9 -0.25 8.25meg)
+Rinp sinp inp 100
+Rinn sinn inn 100
+
+* 32 MHz clock with 100 ps edges through 50 ohm; reset through 50 ohm
+Vclk sclk 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
+Rclk sclk clk 50
+Vrst srst 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
+Rrst srst rst 50
+
+* Output loads
+Cdp dp 0 20f
+Cdn dn 0 20f
+
+.save v(vdd) v(vrefp) v(vrefn) v(vcm) v(clk) v(dp) v(dn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vcm)
+.tran 0.1n 7.03u 2u 0.2n uic
+
+.control
+set num_threads=1
+run
+* Power over the 128-cycle record
+let supply = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn) + v(vcm)*i(vcm))
+meas tran power_w avg supply from=3u to=7u
+let power_mw = power_w*1000
+print power_mw
+set wr_singlescale
+set wr_vecnames
+wrdata mod.dat v(clk) v(dp) v(dn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.endc
+.end

@@ -1,0 +1,1 @@
+# Rione-trim measurement code

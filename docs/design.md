@@ -1,0 +1,114 @@
+# Rione-trim design
+
+This guide describes the circuit as built: the loop, the clock phases, every block's ports and the
+conventions that the netlists follow. Figures quoted here are design targets unless a run is named.
+
+## Loop
+
+The modulator is a Boser-Wooley second-order loop in which every delay z^-1 is replaced by -z^-2. At
+sample n, with every voltage differential:
+
+    x1(n+2) = -x1(n) - [ a1*(u(n) - v(n)) - g*x2(n) ]      first resonator (OTA1)
+    x2(n+2) = -x2(n) - [ c*x1(n) - a2*v(n) ]               second resonator (OTA2)
+    v(n)    = +1 if x2(n) > +th, -1 if x2(n) < -th, else 0  quantizer (two comparators)
+
+    a1 = 0.2   c = 1.0   a2 = 0.4   g = 0.008   th = 0.10 V   DAC level 1.0 V (vrefp - vrefn)
+
+Even samples (n even) and odd samples form two interleaved loops at 16 MHz that share every OTA and
+both comparators. The -x(n) term is made by crossing each integrating capacitor between the two
+half-circuits on alternate visits of its path, so each plate keeps the same node type on every visit.
+
+| capacitor | value | per |
+|---|---|---|
+| Ci1 (first resonator, integrating) | 1 pF | path and side, crossed on alternate visits |
+| Cs_in (input) | about 200 fF, sized to the trim step | path and side |
+| Cs_dac (first DAC) | 200 fF | path and side |
+| Cg (x2 into the first resonator) | 8 fF | path and side, ping-pong pair |
+| Ci2 | 200 fF | path and side, crossed |
+| Cs2 (x1 into the second resonator) | 200 fF | path and side, ping-pong pair |
+| Cdac2 | 80 fF | path and side |
+
+## Sign conventions
+
+x1 = x1p - x1n (OTA1 outputs) and x2 = x2p - x2n (OTA2 outputs). A capacitor whose left plate is on
+the P side and whose right plate transfers into the OTA's inp adds +C/Ci times the differential step of
+its left plates to the output (the feedback capacitor always closes inp to outn). Hence:
+
+- Cs_in P samples inp and transfers into OTA1 inp (its left plate steps from u to vcm).
+- Cs_dac P steps from vcm to the DAC level and transfers into OTA1 inp.
+- Cg P samples x2p and transfers into OTA1 inn (crossed, for +g*x2).
+- Cs2 P samples x1p and transfers into OTA2 inp; Cdac2 P transfers into OTA2 inp.
+- DAC level for v = +1: P-side left plates to vrefp, N-side to vrefn; v = -1 swapped; v = 0 both vcm.
+
+## Phases
+
+A frame has four phases of one 32 MHz period each: E+, O+, E-, O- (n mod 4 = 0, 1, 2, 3). The
+comparators strobe on every rising clk edge, and every phase edge is derived from that strobe.
+
+| signal | high during | used by |
+|---|---|---|
+| e, o | E phases, O phases | transfer switches of each path; bootstrapped switches of the other path (o samples u for the even path) |
+| ep, em, op, om | E+, E-, O+, O- | crossed Ci switches, ping-pong caps |
+| eb, ob, epb, emb, opb, omb | complements | PMOS halves of transmission gates |
+| ea, oa, epa, ema, opa, oma | as above, falling earlier | bottom-plate (summing-side) switches: they open first and set each sampling instant |
+| stb | clk, buffered | comparator strobe |
+| r | rst, buffered | Ci shorts, register clear |
+
+Timing targets at every corner: the falling edge of an advanced phase comes at least two gate delays
+after the rising clk edge that ends the phase, and at least 150 ps before the falling edge of the
+main phase; the next phase rises 0.5 to 1.5 ns after the last fall of the previous one; the even and
+odd sampling edges (ea, oa falling) come through matched drivers, skew within 10 ps. During reset the
+phases keep running and only the frame (sign) state is held.
+
+The quantizer decides at each rising clk edge. Each path has a 2-bit register (up, down) that loads
+only in the phase after its own strobe and closes on the falling clk edge inside that phase (a
+falling-edge register with a phase enable), so a decision never reaches the other path's register.
+The path's DAC is gated by its own phase.
+
+## Blocks and ports
+
+One block a file under cells/. Leaf cells are listed in signoff/rione.toml; the upper levels
+(res1, res2, quant, rione) are netlists that the benches include.
+
+| cell | ports |
+|---|---|
+| bootsw | in out en enb vdd vss |
+| ota1, ota2 | inp inn outp outn vcm ibias p1 p2 vdd vss |
+| comparator | inp inn refp refn clk q qb vdd vss |
+| clkgen | clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd vss |
+| res1_caps | see cells/res1_caps.spice (one port a plate) |
+| trimbank | b0 b1 b2 b3 b4 bh in sum rs vcm vdd vss |
+| quant | inp inn vrefp vrefn stb e o r ue ueb de deb ze uo uob do dob zo dp dn vdd vss |
+| res1 | inp inn x1p x1n x2p x2n vcm vrefp vrefn ibias (phases) (DAC gates) trim0 trim1 trim2 trim3 trim4 vdd vss |
+| res2 | x1p x1n x2p x2n vcm ibias (phases) (DAC gates) vdd vss |
+| rione | vdd vss inp inn vrefp vrefn vcm ibias clk rst trim0 trim1 trim2 trim3 trim4 dp dn |
+
+- ibias of each OTA is the gate and drain of one PMOS diode, pfet_01v8 W = 4 um, L = 1 um, to vdd.
+  The bench draws 10 uA from one OTA's ibias; the top ties both OTAs' ibias to its pin, from which the
+  bench draws 20 uA (two identical diodes take half each).
+- p1 and p2 of the OTAs are the CMFB phases; the resonators drive them with e and o.
+- comparator: q is high when (inp - inn) > (refp - refn). The +th instance gets refp - refn = +0.1 V,
+  the -th instance -0.1 V, both from a poly ladder between vrefp and vrefn inside quant.
+- DAC gates of path E (O likewise): ue high when the path transfers with v = +1, de with v = -1, ze
+  high whenever the DAC capacitors' left plates sit at vcm (the other path's phase, or v = 0); ueb and
+  deb are complements for the PMOS switches to vrefp.
+- dp and dn: v = dp - dn, valid at each falling clk edge; they carry the decision of the last strobe.
+- trimbank: one bank for one side of one path. b0..b4 enable units of 1, 2, 4, 8, 16 Cu and bh a half
+  unit (the even path's banks hold 15.5 units, the built-in offset, with b0..b3 and bh high); the bank's
+  node B meets the side's summing plate (sum) through the bridge capacitor, and rs resets B with the
+  summing-side switch. in is Cs_in's input-side plate.
+
+## Conventions
+
+- Devices: sky130_fd_pr__nfet_01v8, pfet_01v8 and their lvt variants, with junction areas for
+  0.29 um of diffusion each side: ad = as = 0.29*W, pd = ps = 2*(W + 0.29). Matched devices are
+  separate instances (a copy made with m shares one mismatch draw).
+- Capacitors: sky130_fd_pr__cap_mim_m3_1 (about 2 fF/um^2, no perimeter or bottom-plate term in the
+  model), top plate first. The bottom plate faces the low-impedance side; its parasitic is an estimate
+  written beside it.
+- Estimated wire loads on long nets of the upper levels are plain capacitors named cw_*, so that
+  they can be dropped once a block is drawn and extracted.
+- Switches: NMOS where the node stays near vcm or below, transmission gates where it swings above,
+  bootstrapped switches for the input.
+- The whole modulator is about 600 MOSFETs, so ngspice runs a 7 us record in minutes: keep device
+  counts small, and save only the nodes that a bench reads.
