@@ -1,0 +1,166 @@
+* First resonator
+
+.subckt res1 inp inn x1p x1n x2p x2n vcm vrefp vrefn ibias e eb o ob ep epb em emb op opb om omb ea
++ oa epa ema opa oma r ue ueb de deb ze uo uob do dob zo trim0 trim1 trim2 trim3 trim4 vdd vss
+
+* amplifier, common-mode refresh on e and o
+xamplifier summing_p summing_n x1p x1n vcm ibias e o vdd vss ota1
+
+* capacitor array
+xcapacitors ci_even_p_left ci_even_p_right sum_even_p input_even_p dac_even_p gplus_even_p_left
++ gplus_even_p_right gminus_even_p_left gminus_even_p_right ci_even_n_left ci_even_n_right
++ sum_even_n input_even_n dac_even_n gplus_even_n_left gplus_even_n_right gminus_even_n_left
++ gminus_even_n_right ci_odd_p_left ci_odd_p_right sum_odd_p input_odd_p dac_odd_p gplus_odd_p_left
++ gplus_odd_p_right gminus_odd_p_left gminus_odd_p_right ci_odd_n_left ci_odd_n_right sum_odd_n
++ input_odd_n dac_odd_n gplus_odd_n_left gplus_odd_n_right gminus_odd_n_left gminus_odd_n_right vss
++ res1_caps
+
+* even path
+* It samples during o and transfers during e. Its banks hold 15.5 units (b0..b3 and bh high).
+
+* even input sampling, p side
+xsample_even_p inp input_even_p o ob vdd vss bootsw
+xbottom_even_p sum_even_p oa vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens first: sets the sampling instant
+xinput_rest_even_p input_even_p e vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input-side plate to vcm for the transfer
+xtransfer_even_p sum_even_p e summing_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ summing plate near vcm: lvt nmos alone
+xbank_even_p vdd vdd vdd vdd vss vdd input_even_p sum_even_p oa vcm vdd vss trimbank
+
+* even DAC, p side
+xdac_up_even_p dac_even_p ueb vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ p side to vrefp for v = +1
+xdac_down_even_p dac_even_p de vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_rest_even_p dac_even_p ze vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* even x2 feedback, p side, crossed
+xgplus_sample_even_p_n x2p ep gplus_even_p_left vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_sample_even_p_p x2p epb gplus_even_p_left vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgplus_bottom_even_p gplus_even_p_right epa vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_rest_even_p gplus_even_p_left em vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_transfer_even_p gplus_even_p_right em summing_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_sample_even_p_n x2p em gminus_even_p_left vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_sample_even_p_p x2p emb gminus_even_p_left vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgminus_bottom_even_p gminus_even_p_right ema vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_rest_even_p gminus_even_p_left ep vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_transfer_even_p gminus_even_p_right ep summing_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* even integrating capacitor, p side, crossed on alternate visits
+xplus_left_even_p ci_even_p_left ep summing_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminus_left_even_p ci_even_p_left em summing_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplus_right_even_p_n ci_even_p_right ep x1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output side swings: full gate
+xplus_right_even_p_p ci_even_p_right epb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminus_right_even_p_n ci_even_p_right em x1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminus_right_even_p_p ci_even_p_right emb x1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshort_even_p ci_even_p_left r ci_even_p_right vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset
+
+* even input sampling, n side
+xsample_even_n inn input_even_n o ob vdd vss bootsw
+xbottom_even_n sum_even_n oa vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput_rest_even_n input_even_n e vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtransfer_even_n sum_even_n e summing_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbank_even_n vdd vdd vdd vdd vss vdd input_even_n sum_even_n oa vcm vdd vss trimbank
+
+* even DAC, n side
+xdac_up_even_n dac_even_n deb vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac_down_even_n dac_even_n ue vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_rest_even_n dac_even_n ze vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* even x2 feedback, n side, crossed
+xgplus_sample_even_n_n x2n ep gplus_even_n_left vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_sample_even_n_p x2n epb gplus_even_n_left vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgplus_bottom_even_n gplus_even_n_right epa vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_rest_even_n gplus_even_n_left em vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_transfer_even_n gplus_even_n_right em summing_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_sample_even_n_n x2n em gminus_even_n_left vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_sample_even_n_p x2n emb gminus_even_n_left vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgminus_bottom_even_n gminus_even_n_right ema vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_rest_even_n gminus_even_n_left ep vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_transfer_even_n gminus_even_n_right ep summing_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* even integrating capacitor, n side, crossed on alternate visits
+xplus_left_even_n ci_even_n_left ep summing_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminus_left_even_n ci_even_n_left em summing_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplus_right_even_n_n ci_even_n_right ep x1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplus_right_even_n_p ci_even_n_right epb x1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminus_right_even_n_n ci_even_n_right em x1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminus_right_even_n_p ci_even_n_right emb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshort_even_n ci_even_n_left r ci_even_n_right vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* odd path
+* It samples during e and transfers during o. Its banks follow the trim pins.
+
+* odd input sampling, p side
+xsample_odd_p inp input_odd_p e eb vdd vss bootsw
+xbottom_odd_p sum_odd_p ea vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput_rest_odd_p input_odd_p o vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtransfer_odd_p sum_odd_p o summing_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbank_odd_p trim0 trim1 trim2 trim3 trim4 vss input_odd_p sum_odd_p ea vcm vdd vss trimbank
+
+* odd DAC, p side
+xdac_up_odd_p dac_odd_p uob vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac_down_odd_p dac_odd_p do vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_rest_odd_p dac_odd_p zo vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* odd x2 feedback, p side, crossed
+xgplus_sample_odd_p_n x2p op gplus_odd_p_left vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_sample_odd_p_p x2p opb gplus_odd_p_left vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgplus_bottom_odd_p gplus_odd_p_right opa vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_rest_odd_p gplus_odd_p_left om vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_transfer_odd_p gplus_odd_p_right om summing_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_sample_odd_p_n x2p om gminus_odd_p_left vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_sample_odd_p_p x2p omb gminus_odd_p_left vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgminus_bottom_odd_p gminus_odd_p_right oma vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_rest_odd_p gminus_odd_p_left op vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_transfer_odd_p gminus_odd_p_right op summing_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* odd integrating capacitor, p side, crossed on alternate visits
+xplus_left_odd_p ci_odd_p_left op summing_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminus_left_odd_p ci_odd_p_left om summing_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplus_right_odd_p_n ci_odd_p_right op x1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplus_right_odd_p_p ci_odd_p_right opb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminus_right_odd_p_n ci_odd_p_right om x1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminus_right_odd_p_p ci_odd_p_right omb x1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshort_odd_p ci_odd_p_left r ci_odd_p_right vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* odd input sampling, n side
+xsample_odd_n inn input_odd_n e eb vdd vss bootsw
+xbottom_odd_n sum_odd_n ea vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput_rest_odd_n input_odd_n o vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtransfer_odd_n sum_odd_n o summing_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbank_odd_n trim0 trim1 trim2 trim3 trim4 vss input_odd_n sum_odd_n ea vcm vdd vss trimbank
+
+* odd DAC, n side
+xdac_up_odd_n dac_odd_n dob vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac_down_odd_n dac_odd_n uo vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_rest_odd_n dac_odd_n zo vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* odd x2 feedback, n side, crossed
+xgplus_sample_odd_n_n x2n op gplus_odd_n_left vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_sample_odd_n_p x2n opb gplus_odd_n_left vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgplus_bottom_odd_n gplus_odd_n_right opa vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_rest_odd_n gplus_odd_n_left om vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgplus_transfer_odd_n gplus_odd_n_right om summing_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_sample_odd_n_n x2n om gminus_odd_n_left vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_sample_odd_n_p x2n omb gminus_odd_n_left vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgminus_bottom_odd_n gminus_odd_n_right oma vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_rest_odd_n gminus_odd_n_left op vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgminus_transfer_odd_n gminus_odd_n_right op summing_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* odd integrating capacitor, n side, crossed on alternate visits
+xplus_left_odd_n ci_odd_n_left op summing_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminus_left_odd_n ci_odd_n_left om summing_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplus_right_odd_n_n ci_odd_n_right op x1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplus_right_odd_n_p ci_odd_n_right opb x1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminus_right_odd_n_n ci_odd_n_right om x1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminus_right_odd_n_p ci_odd_n_right omb x1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshort_odd_n ci_odd_n_left r ci_odd_n_right vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+cw_inp inp vss 10f
+cw_inn inn vss 10f
+cw_summing_p summing_p vss 5f
+cw_summing_n summing_n vss 5f
+cw_x1p x1p vss 10f
+cw_x1n x1n vss 10f
+cw_x2p x2p vss 5f
+cw_x2n x2n vss 5f
+
+.ends res1

@@ -1,0 +1,211 @@
+# Path match measurement
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rione import match
+
+CASES = Path(__file__).parent / "cases"
+
+
+def synthetic_path(k_plus, k_minus, c_plus, c_minus, b, gains, count=40, seed=3):
+    """States of one path from the transfer equation, with inputs and DAC levels drawn at random."""
+    generator = np.random.default_rng(seed)
+    names = list(gains)
+    states, inputs, levels, signs, groups = [0.0], [0.0], [0.0], ["+"], [names[0]]
+    for j in range(1, count):
+        sign = "+" if j % 2 == 0 else "-"
+        group = names[(j * len(names)) // count]
+        u = float(generator.uniform(-1, 1))
+        v = int(generator.integers(-1, 2))
+        k, c = (k_plus, c_plus) if sign == "+" else (k_minus, c_minus)
+        states.append(-k * states[-1] - gains[group] * u + b * v + c)
+        inputs.append(u)
+        levels.append(v)
+        signs.append(sign)
+        groups.append(group)
+    return states, inputs, levels, signs, groups
+
+
+def test_fit_recovers_known_coefficients():
+    print("fit of a synthetic path with two codes")
+    data = synthetic_path(0.9995, 0.9990, 2e-4, -3e-4, 0.2, {0: 0.19, 31: 0.21})
+    result = match.fit_path(*data)
+    assert result["k"]["+"] == pytest.approx(0.9995, abs=1e-9)
+    assert result["k"]["-"] == pytest.approx(0.9990, abs=1e-9)
+    assert result["c"]["+"] == pytest.approx(2e-4, abs=1e-9)
+    assert result["c"]["-"] == pytest.approx(-3e-4, abs=1e-9)
+    assert result["b"] == pytest.approx(0.2, rel=1e-9)
+    assert result["a"][0] == pytest.approx(0.19, rel=1e-9)
+    assert result["a"][31] == pytest.approx(0.21, rel=1e-9)
+    assert result["rms"] < 1e-12
+
+
+def test_fit_keeps_the_input_sign():
+    print("an inverting input gives a positive coefficient, a non-inverting one a negative")
+    data = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {"even": 0.2})
+    assert match.fit_path(*data)["a"]["even"] == pytest.approx(0.2, rel=1e-9)
+    data = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {"even": -0.2})
+    assert match.fit_path(*data)["a"]["even"] == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_fit_rejects_a_reversed_dac():
+    print("a DAC that moves the state the wrong way is an error")
+    data = synthetic_path(1.0, 1.0, 0.0, 0.0, -0.2, {"even": 0.2})
+    with pytest.raises(match.MatchError):
+        match.fit_path(*data)
+
+
+def test_fit_rejects_short_or_broken_records():
+    print("too few visits, unequal lists and non-finite states are errors")
+    states, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {"even": 0.2})
+    with pytest.raises(match.MatchError):
+        match.fit_path(states[:5], inputs[:5], levels[:5], signs[:5], groups[:5])
+    with pytest.raises(match.MatchError):
+        match.fit_path(states, inputs[:-1], levels, signs, groups)
+    states[7] = float("nan")
+    with pytest.raises(match.MatchError):
+        match.fit_path(states, inputs, levels, signs, groups)
+
+
+def test_fit_needs_every_coefficient():
+    print("a record without DAC visits cannot give G")
+    states, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {"even": 0.2})
+    levels = [0] * len(levels)
+    states = [0.0]
+    for j in range(1, len(inputs)):
+        states.append(-states[-1] - 0.2 * inputs[j])
+    with pytest.raises(match.MatchError):
+        match.fit_path(states, inputs, levels, signs, groups)
+
+
+def test_mismatch_known_values_and_sign():
+    print("G_odd/G_even - 1 in percent, both orders")
+    assert match.mismatch_pct(1.001, 1.0) == pytest.approx(0.1, abs=1e-9)
+    assert match.mismatch_pct(1.0, 1.001) == pytest.approx(-0.0999001, abs=1e-6)
+    assert match.mismatch_pct(2.0, 1.0) == pytest.approx(100.0)
+    with pytest.raises(match.MatchError):
+        match.mismatch_pct(1.0, 0.0)
+    with pytest.raises(match.MatchError):
+        match.mismatch_pct(float("nan"), 1.0)
+
+
+def test_best_code_picks_least_magnitude_in_both_orders():
+    print("least |mismatch| wins whichever code holds it")
+    assert match.best_code({3: 0.02, 4: -0.01}) == 4
+    assert match.best_code({3: -0.01, 4: 0.02}) == 3
+    assert match.best_code({5: 0.03, 6: -0.03}) == 5
+    assert match.best_code({6: -0.03, 5: 0.03}) == 5
+    with pytest.raises(match.MatchError):
+        match.best_code({})
+
+
+def test_interpolated_code():
+    print("straight line through codes 0 and 31")
+    assert match.interpolated_code(-1.0, 2.1) == 10
+    assert match.interpolated_code(-3.1, 0.0) == 31
+    assert match.interpolated_code(0.5, 3.6) == 0
+    with pytest.raises(match.MatchError):
+        match.interpolated_code(1.5, -1.5)
+
+
+def test_span_and_steps():
+    print("span and steps from a line with one uneven step")
+    mismatches = {code: (code - 15.5) * 0.099 for code in range(32)}
+    mismatches[20] += 0.004
+    low, high, largest, smallest = match.span_and_steps(mismatches)
+    assert low == pytest.approx(-1.5345)
+    assert high == pytest.approx(1.5345)
+    assert largest == pytest.approx(0.103)
+    assert smallest == pytest.approx(0.095)
+    del mismatches[7]
+    with pytest.raises(match.MatchError):
+        match.span_and_steps(mismatches)
+
+
+def test_read_measures_forms_differences():
+    print("differential state and input from the two sides")
+    values = match.read_measures((CASES / "match_measures.log").read_text())
+    assert values[("state", 4)] == pytest.approx(0.1)
+    assert values[("input", 3)] == pytest.approx(0.5)
+    assert values[("main", 4)] == pytest.approx(1.8)
+
+
+def test_read_measures_rejects_garbled_and_missing_input():
+    print("a garbled number or a lone side is an error")
+    with pytest.raises(match.MatchError):
+        match.read_measures((CASES / "match_measures_garbled.log").read_text())
+    with pytest.raises(match.MatchError):
+        match.read_measures("statep_4 = 1.0\n")
+
+
+def test_phase_check_rejects_a_wrong_phase():
+    print("a visit whose phase was low stops the bench")
+    visits = match.plan([0])
+    values = {}
+    for visit in visits:
+        values[("main", visit.phase)] = 1.8
+        values[("signed", visit.phase)] = 1.8
+    match.check_phases(visits, values, 1.8)
+    values[("signed", 5)] = 0.0
+    with pytest.raises(match.MatchError):
+        match.check_phases(visits, values, 1.8)
+    del values[("main", 2)]
+    with pytest.raises(match.MatchError):
+        match.check_phases(visits, values, 1.8)
+
+
+def test_plan_alternates_paths_and_signs():
+    print("E+, O+, E-, O- and bounded ideal states")
+    visits = match.plan([0, 31])
+    assert [(v.path, v.sign) for v in visits[:4]] == [("even", "+"), ("odd", "+"), ("even", "-"), ("odd", "-")]
+    for path in ("even", "odd"):
+        state = 0.0
+        for visit in [v for v in visits if v.path == path]:
+            state = -state - 0.2 * (visit.u - visit.v)
+            assert abs(state) < 0.45
+    assert {v.code for v in visits if v.path == "odd" and v.u != 0 and v.v == 0} == {0, 31}
+    with pytest.raises(match.MatchError):
+        match.plan([])
+    with pytest.raises(match.MatchError):
+        match.plan([32])
+
+
+def test_mismatches_by_code():
+    print("code by code, and both paths at the same codes")
+    result = match.mismatches({0: 1.0, 31: 1.0}, {0: 0.985, 31: 1.015})
+    assert result[0] == pytest.approx(-1.5)
+    assert result[31] == pytest.approx(1.5)
+    with pytest.raises(match.MatchError):
+        match.mismatches({0: 1.0}, {0: 0.985, 31: 1.015})
+
+
+def test_fit_takes_up_a_slow_offset_drift():
+    print("a cubic settling of the offset leaves the coefficients unchanged")
+    states, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {0: 0.19, 1: 0.2})
+    count = len(states)
+    drifted = [0.0]
+    for j in range(1, count):
+        drift = 5e-5 * (j / (count - 1)) - 3e-5 * (j / (count - 1)) ** 3
+        step = -drifted[-1] - {0: 0.19, 1: 0.2}[groups[j]] * inputs[j] + 0.2 * levels[j] + drift
+        drifted.append(step)
+    result = match.fit_path(drifted, inputs, levels, signs, groups)
+    assert result["a"][0] == pytest.approx(0.19, rel=1e-9)
+    assert result["a"][1] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_first_edge_finds_the_first_even_plus_phase():
+    print("E+ found at the third phase after reset; a frame without E+ is an error")
+    values = {f"frame{name}_{index}": 0.0 for name in ("e", "ep") for index in range(match.FRAME_SEARCH)}
+    values["framee_1"] = 1.8
+    values["framee_3"] = 1.8
+    values["frameep_3"] = 1.8
+    assert match.first_edge(values, 1.8) == match.RESET_EDGES + 3
+    values["frameep_3"] = 0.0
+    with pytest.raises(match.MatchError):
+        match.first_edge(values, 1.8)
+    del values["framee_0"]
+    with pytest.raises(match.MatchError):
+        match.first_edge(values, 1.8)
