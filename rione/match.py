@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -27,12 +28,12 @@ DAC_SET = 1.5e-9
 DAC_CLEAR = 5e-9
 READ_BEFORE_EDGE = 0.2e-9
 
-WARM_VISITS = 4
+WARM_VISITS = 2
 DRIFT_ORDER = 3
-DAC_VISITS = 8
-VISITS_PER_CODE = 2
-STATE_LIMIT = 0.3
-NOMINAL_COEFFICIENT = 0.2
+DRIFT_VISITS = 30
+DAC_SEGMENT = [(0.0, 1), (0.0, 1), (0.0, -1), (0.0, -1)]
+INPUT_LEVEL = 1.0  # V differential, the DAC level
+BITS = 5
 FIT_LIMIT_UV = 200.0
 
 
@@ -58,52 +59,37 @@ def phase_of(index):
     return path, sign
 
 
-def plan(codes, seed=1, per_code=VISITS_PER_CODE):
-    """Visits of both paths: warm-up, a DAC segment, then two input visits at each odd-path code.
+def parity(code):
+    """0 for a code with an even number of ones, 1 for an odd number."""
+    return bin(int(code)).count("1") % 2
 
-    Both paths get the same sequence, so that their states follow the same path and the amplifier's
-    nonlinearity leaves the same error in both: G_odd/G_even is then taken code by code. Input magnitudes are drawn from 0.5 to 1.0 V and orders are drawn among those that keep the ideal
-    state within STATE_LIMIT, so that visits of either sign meet a spread of prior states.
+
+def plan(codes, per_code=2):
+    """Visits of both paths: warm-up, a DAC segment, then the input visits of each odd-path code.
+
+    Every input visit samples u = +-INPUT_LEVEL and fires the DAC of the same sign, so that
+    x(j) = -k x(j-1) - a u + b v stays within a few mV of zero: each code is read from the small
+    remainder b v - a u = b v (1 - G), at the same state as every other code. Two visits a code
+    (+, then -) leave the offset out of each code's G; one visit a code takes the sign of the code's
+    parity, which is orthogonal to the offset and the five bits of the bank's least-squares model.
+    Both paths get the same sequence, and the DAC segment's pairs return the state to zero.
     """
     if len(codes) == 0:
         raise MatchError("no trim code to measure")
+    if per_code not in (1, 2):
+        raise MatchError(f"{per_code} visits a code: only 1 or 2")
     for code in codes:
         if not 0 <= int(code) < CODES or int(code) != code:
             raise MatchError(f"trim code {code} is not one of 0..{CODES - 1}")
-    generator = np.random.default_rng(seed)
-    count = WARM_VISITS + DAC_VISITS + per_code * len(codes)
-    state = 0.0
-    items = []
-    for index in range(WARM_VISITS):
-        items.append((codes[0], 0.0, 0))
-    for index in range(DAC_VISITS):
-        options = [(0.0, 1), (0.0, -1), (0.5, -1), (-0.5, 1)]
-        steps = [-state - NOMINAL_COEFFICIENT * (u - v) for u, v in options]
-        allowed = [i for i, step in enumerate(steps) if abs(step) <= STATE_LIMIT]
-        pick = int(generator.choice(allowed)) if allowed else int(np.argmin(np.abs(steps)))
-        state = steps[pick]
-        items.append((codes[0],) + options[pick])
+    items = [(codes[0], 0.0, 0)] * WARM_VISITS
+    items += [(codes[0], u, v) for u, v in DAC_SEGMENT]
     for code in codes:
-        size = generator.uniform(0.8, 1.0)
-        orders = [[1, -1] * (per_code // 2), [-1, 1] * (per_code // 2)] if per_code % 2 == 0 else \
-            [[1] * per_code, [-1] * per_code]
-        peaks = []
-        for order in orders:
-            trial, peak = state, 0.0
-            for sign in order:
-                trial = -trial - NOMINAL_COEFFICIENT * size * sign
-                peak = max(peak, abs(trial))
-            peaks.append(peak)
-        allowed = [i for i, peak in enumerate(peaks) if peak <= STATE_LIMIT]
-        order = orders[int(generator.choice(allowed)) if allowed else int(np.argmin(peaks))]
-        for sign in order:
-            state = -state - NOMINAL_COEFFICIENT * size * sign
-            items.append((code, float(size * sign), 0))
-    lists = {"even": items, "odd": items}
+        signs = (1, -1) if per_code == 2 else (1 - 2 * parity(code),)
+        items += [(code, sign * INPUT_LEVEL, sign) for sign in signs]
     visits = []
-    for index in range(2 * count):
+    for index in range(2 * len(items)):
         path, sign = phase_of(index)
-        code, u, v = lists[path][index // 2]
+        code, u, v = items[index // 2]
         visits.append(Visit(index, path, sign, int(code), u, v))
     return visits
 
@@ -256,8 +242,9 @@ def deck_text(visits, header, netlist, root, trim_conditions, first=RESET_EDGES)
         signed = main + ("p" if visit.sign == "+" else "m")
         lines.append(f".meas tran main_{k} find v({main}) at={middle:.6e}")
         lines.append(f".meas tran signed_{k} find v({signed}) at={middle:.6e}")
-    lines += ["", "* a step is 1e-3 of G: tight tolerances, but steps may grow to 1 ns between edges",
-              ".options reltol=1e-5 vntol=1e-7",
+    lines += ["", "* a step is 1e-3 of G: Newton tolerances tight; truncation error held near the default",
+              "* (trtol x reltol = 5e-4), and steps may grow to 1 ns between edges",
+              ".options reltol=1e-5 vntol=1e-7 trtol=50",
               ".save v(x1p) v(x1n) v(inp) v(inn) v(e) v(o) v(ep) v(em) v(op) v(om)",
               f".tran 100p {stop:.6e} 0 1n", ".end", ""]
     return "\n".join(lines)
@@ -298,12 +285,21 @@ def check_phases(visits, values, vdd):
                                  f"as expected: {kind} level {level:.3f} V")
 
 
-def fit_path(states, inputs, levels, signs, groups):
+def bits_of(code):
+    """The bank's five enable bits of a code, b0 first."""
+    return [(int(code) >> bit) & 1 for bit in range(BITS)]
+
+
+def fit_path(states, inputs, levels, signs, groups, bits=False):
     """Least-squares fit of one path's transfers.
 
-    x(j) = -k[sign] x(j-1) - a[group] u(j) + b v(j) + c[sign] + sum_n d[n] (j/J)^n, over visits j >= 1,
-    where the polynomial (n = 1..DRIFT_ORDER) takes up a slow settling of the offset after reset.
-    Returns k, c by sign, b, a by group and the rms residual.
+    x(j) = -k[sign] x(j-1) - a(group) u(j) + b v(j) + c[sign] + sum_n d[n] (j/J)^n, over visits j >= 1,
+    where the polynomial (n = 1..DRIFT_ORDER, on records of DRIFT_VISITS or more) takes up a slow
+    settling of the offset after reset; a short record has no room for it, and its codes' two visits
+    come within 63 ns of each other.
+    a(group) is one coefficient a group, or with bits a(code) = a0 + sum_i w[i] bit_i(code): the bank
+    is a superposition of separate units behind one bridge.
+    Returns k, c by sign, b, a by group (and a0, w with bits), the residuals and their rms.
     """
     states = np.asarray(states, dtype=float)
     inputs = np.asarray(inputs, dtype=float)
@@ -314,18 +310,25 @@ def fit_path(states, inputs, levels, signs, groups):
     if count < 8 or not np.all(np.isfinite(states)) or not np.all(np.isfinite(inputs)):
         raise MatchError("too few or non-finite visits to fit")
     names = sorted({group for group, u in zip(groups[1:], inputs[1:]) if u != 0})
-    drift = [("d", n) for n in range(1, DRIFT_ORDER + 1)]
-    columns = ["k+", "k-", "c+", "c-", "b"] + drift + [("a", name) for name in names]
+    order = DRIFT_ORDER if count >= DRIFT_VISITS else 0
+    drift = [("d", n) for n in range(1, order + 1)]
+    gains = [("a0",)] + [("w", bit) for bit in range(BITS)] if bits else [("a", name) for name in names]
+    columns = ["k+", "k-", "c+", "c-", "b"] + drift + gains
     rows = []
     for j in range(1, count):
         row = np.zeros(len(columns))
         row[0 if signs[j] == "+" else 1] = -states[j - 1]
         row[2 if signs[j] == "+" else 3] = 1.0
         row[4] = levels[j]
-        for n in range(1, DRIFT_ORDER + 1):
+        for n in range(1, order + 1):
             row[4 + n] = (j / (count - 1)) ** n
         if inputs[j] != 0:
-            row[columns.index(("a", groups[j]))] = -inputs[j]
+            if bits:
+                row[columns.index(("a0",))] = -inputs[j]
+                for bit, on in enumerate(bits_of(groups[j])):
+                    row[columns.index(("w", bit))] = -inputs[j] * on
+            else:
+                row[columns.index(("a", groups[j]))] = -inputs[j]
         rows.append(row)
     matrix = np.array(rows)
     target = states[1:]
@@ -333,18 +336,29 @@ def fit_path(states, inputs, levels, signs, groups):
         raise MatchError("the visits do not determine every coefficient")
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
     residual = target - matrix @ solution
-    result = {"k": {"+": solution[0], "-": solution[1]}, "c": {"+": solution[2], "-": solution[3]},
-              "b": solution[4], "a": {name: solution[columns.index(("a", name))] for name in names},
+    value = dict(zip(columns, solution))
+    result = {"k": {"+": value["k+"], "-": value["k-"]}, "c": {"+": value["c+"], "-": value["c-"]},
+              "b": value["b"], "residual": np.concatenate([[0.0], residual]),
               "rms": float(np.sqrt(np.mean(residual ** 2)))}
+    if bits:
+        result["a0"] = value[("a0",)]
+        result["w"] = [value[("w", bit)] for bit in range(BITS)]
+        result["a"] = {name: result["a0"] + float(np.dot(result["w"], bits_of(name))) for name in names}
+    else:
+        result["a"] = {name: value[("a", name)] for name in names}
     if result["b"] <= 0:
         raise MatchError("DAC coefficient is not positive: the DAC or the fit is wrong")
     return result
 
 
-def path_gains(visits, values):
-    """G = a/b of each path by odd-path code (the even path's visits are grouped with the odd path's
-    code of the same segment), and each path's fit."""
-    fits = {}
+def path_gains(visits, values, bits=False):
+    """G = a/b of each path by odd-path code, and each path's fit.
+
+    The even path's visits are grouped with the odd path's code of the same segment; with bits
+    (one visit a code, all codes) the even path has one G and the odd path the bank's bit model,
+    and the raw G of each code is its model value plus its own visit's residual.
+    """
+    fits, raw = {}, {}
     for path in ("even", "odd"):
         own = [visit for visit in visits if visit.path == path]
         states, inputs = [], []
@@ -358,9 +372,24 @@ def path_gains(visits, values):
         levels = [visit.v * DAC_LEVEL for visit in own]
         signs = [visit.sign for visit in own]
         groups = [visit.code for visit in own]
-        fits[path] = fit_path(states, inputs, levels, signs, groups)
-    gains = {path: {code: a / fits[path]["b"] for code, a in fits[path]["a"].items()} for path in fits}
-    return gains["even"], gains["odd"], fits
+        if bits and path == "even":
+            groups = ["all" if u != 0 else group for group, u in zip(groups, inputs)]
+        fit = fit_path(states, inputs, levels, signs, groups, bits=bits and path == "odd")
+        fits[path] = fit
+    codes = sorted(fits["odd"]["a"])
+    if bits:
+        gain_even = fits["even"]["a"]["all"] / fits["even"]["b"]
+        even = {code: gain_even for code in codes}
+        odd_fit = fits["odd"]
+        odd_fit["raw"] = {}
+        for j, visit in enumerate(visit for visit in visits if visit.path == "odd"):
+            if j > 0 and visit.u != 0:
+                u = values[("input", visit.phase - 1)]
+                odd_fit["raw"][visit.code] = (odd_fit["a"][visit.code] - odd_fit["residual"][j] / u) / odd_fit["b"]
+    else:
+        even = {code: a / fits["even"]["b"] for code, a in fits["even"]["a"].items()}
+    odd = {code: fits["odd"]["a"][code] / fits["odd"]["b"] for code in codes}
+    return even, odd, fits
 
 
 def mismatches(even, odd):
@@ -433,7 +462,7 @@ def frame_of(conditions, trim_conditions):
     return first_edge(values, 1.8 if trim_conditions else conditions["vdd"])
 
 
-def run_deck(name, visits, conditions, trim_conditions):
+def run_deck(name, visits, conditions, trim_conditions, bits=False):
     """Write, run and read one deck; any ngspice failure is an error."""
     first = frame_of(conditions, trim_conditions)
     text = simulate(name, deck_text(visits, conditions["header"], conditions["netlist"], conditions["root"],
@@ -441,7 +470,7 @@ def run_deck(name, visits, conditions, trim_conditions):
     values = read_measures(text)
     vdd = 1.8 if trim_conditions else conditions["vdd"]
     check_phases(visits, values, vdd)
-    even, odd, fits = path_gains(visits, values)
+    even, odd, fits = path_gains(visits, values, bits)
     for path in ("even", "odd"):
         if fits[path]["rms"] * 1e6 > FIT_LIMIT_UV:
             raise MatchError(f"{name}: {path} path fit leaves {fits[path]['rms'] * 1e6:.1f} uV rms")
@@ -485,9 +514,14 @@ def main():
         even, odd, _ = run_deck("search_near", plan(near), conditions, True)
         searched.update(mismatches(even, odd))
     else:
-        even, odd, _ = run_deck("search_all", plan(list(range(CODES))), conditions, True)
+        even, odd, fits = run_deck("search_all", plan(list(range(CODES)), per_code=1), conditions, True, bits=True)
         searched = mismatches(even, odd)
+        raw = mismatches(even, fits["odd"]["raw"])
         low, high, step_max, step_min = span_and_steps(searched)
+        raw_low, raw_high, raw_max, raw_min = span_and_steps(raw)
+        gain_even = even[0]
+        weights = [100.0 * w / fits["odd"]["b"] / gain_even for w in fits["odd"]["w"]]
+        residual = max(abs(raw[code] - searched[code]) for code in searched)
     chosen = best_code(searched)
 
     # held code and default code at the corner's own supply and temperature
@@ -501,11 +535,22 @@ def main():
         figure("span_hi_pct", high)
         figure("step_max_pct", step_max)
         figure("step_min_pct", step_min)
+        for bit, weight in enumerate(weights):
+            figure(f"weight_b{bit}_pct", weight)
+        figure("bank_fit_residual_max_pct", residual)
+        figure("span_lo_raw_pct", raw_low)
+        figure("span_hi_raw_pct", raw_high)
+        figure("step_max_raw_pct", raw_max)
+        figure("step_min_raw_pct", raw_min)
+    else:
+        for code in sorted(searched):
+            figure(f"search_code{code}_pct", searched[code])
     figure("trim_code", chosen)
     for path in ("even", "odd"):
         figure(f"xcoef_{path}_plus", fits[path]["k"]["+"])
         figure(f"xcoef_{path}_minus", fits[path]["k"]["-"])
         figure(f"fit_rms_{path}_uv", fits[path]["rms"] * 1e6)
+    figure("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 
 if __name__ == "__main__":

@@ -158,19 +158,77 @@ def test_phase_check_rejects_a_wrong_phase():
 
 
 def test_plan_alternates_paths_and_signs():
-    print("E+, O+, E-, O- and bounded ideal states")
+    print("E+, O+, E-, O-; input visits fire the DAC of their own sign; ideal states stay near zero")
     visits = match.plan([0, 31])
     assert [(v.path, v.sign) for v in visits[:4]] == [("even", "+"), ("odd", "+"), ("even", "-"), ("odd", "-")]
     for path in ("even", "odd"):
         state = 0.0
         for visit in [v for v in visits if v.path == path]:
             state = -state - 0.2 * (visit.u - visit.v)
-            assert abs(state) < 0.45
-    assert {v.code for v in visits if v.path == "odd" and v.u != 0 and v.v == 0} == {0, 31}
+            assert abs(state) < 0.25
+    inputs = [v for v in visits if v.u != 0]
+    assert {v.code for v in inputs} == {0, 31}
+    assert all(v.v == np.sign(v.u) and abs(v.u) == match.INPUT_LEVEL for v in inputs)
+    assert [v.v for v in inputs if v.path == "odd"] == [1, -1, 1, -1]
     with pytest.raises(match.MatchError):
         match.plan([])
     with pytest.raises(match.MatchError):
         match.plan([32])
+    with pytest.raises(match.MatchError):
+        match.plan([3], per_code=3)
+
+
+def test_one_visit_a_code_takes_the_parity_sign():
+    print("one visit a code: + for an even number of ones, - for an odd number")
+    visits = [v for v in match.plan(list(range(32)), per_code=1) if v.path == "odd" and v.u != 0]
+    assert [v.code for v in visits] == list(range(32))
+    assert [v.v for v in visits[:8]] == [1, -1, -1, 1, -1, 1, 1, -1]
+    assert match.parity(7) == 1 and match.parity(6) == 0
+
+
+def sweep_values(weights, offset=-0.015, k=1.004, noise=0.0, extra=None, seed=2):
+    """Measures of a one-visit-a-code sweep from the transfer equation with a bank of known weights."""
+    generator = np.random.default_rng(seed)
+    visits = match.plan(list(range(32)), per_code=1)
+    values, state = {}, {"even": 0.0, "odd": 0.0}
+    for visit in visits:
+        gain = 1.0
+        if visit.path == "odd":
+            gain += offset + float(np.dot(weights, match.bits_of(visit.code)))
+            gain += (extra or {}).get(visit.code, 0.0) if visit.u != 0 else 0.0
+        c = 1e-3 if visit.sign == "+" else -2e-3
+        state[visit.path] = (-k * state[visit.path] - 0.2 * gain * visit.u + 0.2 * visit.v + c
+                             + generator.normal(0.0, noise))
+        values[("state", visit.phase)] = state[visit.path]
+        values[("input", visit.phase - 1)] = visit.u
+    return visits, values
+
+
+def test_bank_model_recovers_bit_weights():
+    print("five weights and the offset from one visit a code; a doubled or reversed bit would show")
+    weights = [0.00098, 0.00197, 0.00395, 0.0079, 0.0158]
+    visits, values = sweep_values(weights)
+    even, odd, fits = match.path_gains(visits, values, bits=True)
+    mismatches = match.mismatches(even, odd)
+    assert mismatches[0] == pytest.approx(-1.5, abs=1e-6)
+    assert mismatches[31] == pytest.approx(-1.5 + 100 * sum(weights), abs=1e-6)
+    found = [w / fits["odd"]["b"] for w in fits["odd"]["w"]]
+    assert found == pytest.approx(weights, abs=1e-8)
+    low, high, largest, smallest = match.span_and_steps(mismatches)
+    assert largest == pytest.approx(100 * (weights[4] - sum(weights[:4])), abs=1e-6)
+    assert smallest == pytest.approx(100 * weights[0], abs=1e-6)
+
+
+def test_bank_model_leaves_a_bad_unit_in_the_raw_figures():
+    print("a code off the superposition shows in its raw value and in the residual")
+    weights = [0.001, 0.002, 0.004, 0.008, 0.016]
+    visits, values = sweep_values(weights, extra={12: 0.0004})
+    even, odd, fits = match.path_gains(visits, values, bits=True)
+    fitted = match.mismatches(even, odd)
+    raw = match.mismatches(even, fits["odd"]["raw"])
+    assert raw[12] - raw[11] > fitted[12] - fitted[11] + 0.02
+    assert max(abs(raw[code] - fitted[code]) for code in raw) == pytest.approx(
+        abs(raw[12] - fitted[12]))
 
 
 def test_mismatches_by_code():
