@@ -5,7 +5,11 @@
 * bias reference
 xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pin's diode, identical in both OTAs
 xmbn_feed vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the pin's 10 uA
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the nmos density, 5 uA/um, and the CMFB reference
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the nmos density, 5 uA/um
+xmbcm_feed vbcm ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the pin's 10 uA
+xmbcm vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CMFB reference: a copy of xmbn off the tail's gate
+xdvbcm vbcm vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF against the refresh switches' charge
+xdvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF: holds the tail current through the phase edges
 xmbcn_feed vbcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the pin's 10 uA
 xmbcn vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ high overdrive: sink drains sit about 0.25 V up
 * The folding sources take their gate from an internal diode, not from ibias, because the pin's
@@ -43,17 +47,17 @@ xmp2b_p p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmp2b_n p2b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives four small switch gates
 
 * sensing capacitors
-xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF: a third of the cmfb node's capacitance
-xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF: a third of the cmfb node's capacitance
+xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32 $ 80 fF: half of the cmfb node's capacitance, and 1 fC of switch charge is 6 mV
+xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32 $ 80 fF: half of the cmfb node's capacitance, and 1 fC of switch charge is 6 mV
 
 * switched capacitors refreshed in p1, applied in p2
 * Two sets take turns, so the outputs see the same load in both phases and the even and odd paths match.
-xcap outap biasap sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF: half of the sensing capacitor per refresh
-xcan outan biasan sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF: half of the sensing capacitor per refresh
-xmaref_p outap p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm side: 20 fF charges within a phase
-xmaref_n outan p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm side: 20 fF charges within a phase
-xmabias_p biasap p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side, near 0.76 V
-xmabias_n biasan p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side, near 0.76 V
+xcap outap biasap sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF: half of the sensing capacitor per refresh
+xcan outan biasan sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF: half of the sensing capacitor per refresh
+xmaref_p outap p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm side: 40 fF charges within a phase
+xmaref_n outan p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm side: 40 fF charges within a phase
+xmabias_p biasap p1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side, vbcm
+xmabias_n biasan p1 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side, vbcm
 xmaout_pn outap p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos half of the output switch
 xmaout_pp outap p2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos half: outputs swing to 1.2 V
 xmaout_nn outan p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos half of the output switch
@@ -62,12 +66,12 @@ xmacm_p biasap p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 xmacm_n biasan p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cmfb side, near 0.76 V
 
 * switched capacitors refreshed in p2, applied in p1
-xcbp outbp biasbp sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF: half of the sensing capacitor per refresh
-xcbn outbn biasbn sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF: half of the sensing capacitor per refresh
-xmbref_p outbp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm side: 20 fF charges within a phase
-xmbref_n outbn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm side: 20 fF charges within a phase
-xmbbias_p biasbp p2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side, near 0.76 V
-xmbbias_n biasbn p2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side, near 0.76 V
+xcbp outbp biasbp sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF: half of the sensing capacitor per refresh
+xcbn outbn biasbn sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF: half of the sensing capacitor per refresh
+xmbref_p outbp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm side: 40 fF charges within a phase
+xmbref_n outbn p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcm side: 40 fF charges within a phase
+xmbbias_p biasbp p2 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side, vbcm
+xmbbias_n biasbn p2 vbcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side, vbcm
 xmbout_pn outbp p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos half of the output switch
 xmbout_pp outbp p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos half: outputs swing to 1.2 V
 xmbout_nn outbn p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos half of the output switch
