@@ -31,7 +31,9 @@ READ_BEFORE_EDGE = 0.2e-9
 WARM_VISITS = 2
 DRIFT_ORDER = 3
 DRIFT_VISITS = 30
-DAC_SEGMENT = [(0.0, 1), (0.0, 1), (0.0, -1), (0.0, -1)]
+# DAC levels (even, odd) of a segment in which the two paths' states (within 0.2 V) differ, so that
+# the fit can tell a path's own previous state from the previous phase's output
+MEMORY_SEGMENT = [(1, 0), (0, 0), (0, -1), (1, 0), (-1, 0), (-1, 0), (0, 1), (1, -1), (0, 0), (-1, 1)]
 INPUT_LEVEL = 1.0  # V differential, the DAC level
 BITS = 5
 FIT_LIMIT_UV = 200.0
@@ -65,14 +67,16 @@ def parity(code):
 
 
 def plan(codes, per_code=2):
-    """Visits of both paths: warm-up, a DAC segment, then the input visits of each odd-path code.
+    """Visits of both paths: warm-up, the memory segment, then the input visits of each odd-path code.
 
     Every input visit samples u = +-INPUT_LEVEL and fires the DAC of the same sign, so that
     x(j) = -k x(j-1) - a u + b v stays within a few mV of zero: each code is read from the small
     remainder b v - a u = b v (1 - G), at the same state as every other code. Two visits a code
-    (+, then -) leave the offset out of each code's G; one visit a code takes the sign of the code's
-    parity, which is orthogonal to the offset and the five bits of the bank's least-squares model.
-    Both paths get the same sequence, and the DAC segment's pairs return the state to zero.
+    leave the offset out of each code's G; their order alternates from code to code, so that the
+    remainders do not walk the state away. One visit a code takes the sign of the code's parity, which
+    is orthogonal to the offset and the five bits of the bank's least-squares model.
+    The memory segment gives each path its own DAC levels (and no input), which sets the state terms of
+    the fit; the code visits are the same for both paths.
     """
     if len(codes) == 0:
         raise MatchError("no trim code to measure")
@@ -81,16 +85,16 @@ def plan(codes, per_code=2):
     for code in codes:
         if not 0 <= int(code) < CODES or int(code) != code:
             raise MatchError(f"trim code {code} is not one of 0..{CODES - 1}")
-    items = [(codes[0], 0.0, 0)] * WARM_VISITS
-    items += [(codes[0], u, v) for u, v in DAC_SEGMENT]
-    for code in codes:
-        signs = (1, -1) if per_code == 2 else (1 - 2 * parity(code),)
-        items += [(code, sign * INPUT_LEVEL, sign) for sign in signs]
+    items = [(codes[0], 0.0, 0, 0)] * WARM_VISITS
+    items += [(codes[0], 0.0, even, odd) for even, odd in MEMORY_SEGMENT]
+    for index, code in enumerate(codes):
+        signs = ((1, -1) if index % 2 == 0 else (-1, 1)) if per_code == 2 else (1 - 2 * parity(code),)
+        items += [(code, sign * INPUT_LEVEL, sign, sign) for sign in signs]
     visits = []
     for index in range(2 * len(items)):
         path, sign = phase_of(index)
-        code, u, v = items[index // 2]
-        visits.append(Visit(index, path, sign, int(code), u, v))
+        code, u, even, odd = items[index // 2]
+        visits.append(Visit(index, path, sign, int(code), u, even if path == "even" else odd))
     return visits
 
 
@@ -290,46 +294,51 @@ def bits_of(code):
     return [(int(code) >> bit) & 1 for bit in range(BITS)]
 
 
-def fit_path(states, inputs, levels, signs, groups, bits=False):
+def fit_path(states, others, inputs, levels, signs, groups, bits=False):
     """Least-squares fit of one path's transfers.
 
-    x(j) = -k[sign] x(j-1) - a(group) u(j) + b v(j) + c[sign] + sum_n d[n] (j/J)^n, over visits j >= 1,
-    where the polynomial (n = 1..DRIFT_ORDER, on records of DRIFT_VISITS or more) takes up a slow
-    settling of the offset after reset; a short record has no room for it, and its codes' two visits
-    come within 63 ns of each other.
+    x(j) = -k[sign] x(j-1) + m y(j) - a(group) u(j) + b v(j) + p u(j-1) + q v(j-1) + c[sign]
+           + sum_n d[n] (j/J)^n, over visits j >= 1,
+    where y(j) is the amplifier's output at the end of the phase before visit j (the other path's
+    state), p and q carry the path's previous packet, and the polynomial (n = 1..DRIFT_ORDER, on
+    records of DRIFT_VISITS or more) takes up a slow settling of the offset after reset.
     a(group) is one coefficient a group, or with bits a(code) = a0 + sum_i w[i] bit_i(code): the bank
     is a superposition of separate units behind one bridge.
-    Returns k, c by sign, b, a by group (and a0, w with bits), the residuals and their rms.
+    Returns k, c by sign, m, p, q, b, a by group (and a0, w with bits), the residuals and their rms.
     """
     states = np.asarray(states, dtype=float)
+    others = np.asarray(others, dtype=float)
     inputs = np.asarray(inputs, dtype=float)
     levels = np.asarray(levels, dtype=float)
     count = len(states)
-    if not (len(inputs) == len(levels) == len(signs) == len(groups) == count):
+    if not (len(others) == len(inputs) == len(levels) == len(signs) == len(groups) == count):
         raise MatchError("visit lists differ in length")
-    if count < 8 or not np.all(np.isfinite(states)) or not np.all(np.isfinite(inputs)):
+    if count < 12 or not all(np.all(np.isfinite(x)) for x in (states, others, inputs)):
         raise MatchError("too few or non-finite visits to fit")
     names = sorted({group for group, u in zip(groups[1:], inputs[1:]) if u != 0})
     order = DRIFT_ORDER if count >= DRIFT_VISITS else 0
     drift = [("d", n) for n in range(1, order + 1)]
     gains = [("a0",)] + [("w", bit) for bit in range(BITS)] if bits else [("a", name) for name in names]
-    columns = ["k+", "k-", "c+", "c-", "b"] + drift + gains
+    columns = ["k+", "k-", "c+", "c-", "b", "m", "p", "q"] + drift + gains
     rows = []
     for j in range(1, count):
-        row = np.zeros(len(columns))
-        row[0 if signs[j] == "+" else 1] = -states[j - 1]
-        row[2 if signs[j] == "+" else 3] = 1.0
-        row[4] = levels[j]
+        row = dict.fromkeys(columns, 0.0)
+        row["k" + signs[j]] = -states[j - 1]
+        row["c" + signs[j]] = 1.0
+        row["b"] = levels[j]
+        row["m"] = others[j]
+        row["p"] = inputs[j - 1]
+        row["q"] = levels[j - 1]
         for n in range(1, order + 1):
-            row[4 + n] = (j / (count - 1)) ** n
+            row[("d", n)] = (j / (count - 1)) ** n
         if inputs[j] != 0:
             if bits:
-                row[columns.index(("a0",))] = -inputs[j]
+                row[("a0",)] = -inputs[j]
                 for bit, on in enumerate(bits_of(groups[j])):
-                    row[columns.index(("w", bit))] = -inputs[j] * on
+                    row[("w", bit)] = -inputs[j] * on
             else:
-                row[columns.index(("a", groups[j]))] = -inputs[j]
-        rows.append(row)
+                row[("a", groups[j])] = -inputs[j]
+        rows.append([row[column] for column in columns])
     matrix = np.array(rows)
     target = states[1:]
     if np.linalg.matrix_rank(matrix) < len(columns):
@@ -338,7 +347,8 @@ def fit_path(states, inputs, levels, signs, groups, bits=False):
     residual = target - matrix @ solution
     value = dict(zip(columns, solution))
     result = {"k": {"+": value["k+"], "-": value["k-"]}, "c": {"+": value["c+"], "-": value["c-"]},
-              "b": value["b"], "residual": np.concatenate([[0.0], residual]),
+              "b": value["b"], "m": value["m"], "p": value["p"], "q": value["q"],
+              "residual": np.concatenate([[0.0], residual]),
               "rms": float(np.sqrt(np.mean(residual ** 2)))}
     if bits:
         result["a0"] = value[("a0",)]
@@ -361,20 +371,22 @@ def path_gains(visits, values, bits=False):
     fits, raw = {}, {}
     for path in ("even", "odd"):
         own = [visit for visit in visits if visit.path == path]
-        states, inputs = [], []
+        states, others, inputs = [], [], []
         for visit in own:
             state = values.get(("state", visit.phase))
+            other = values.get(("state", visit.phase - 1), 0.0 if visit.phase == 0 else None)
             sampled = values.get(("input", visit.phase - 1))
-            if state is None or (visit.u != 0 and sampled is None):
+            if state is None or other is None or (visit.u != 0 and sampled is None):
                 raise MatchError(f"missing measure for phase {visit.phase}")
             states.append(state)
+            others.append(other)
             inputs.append(sampled if visit.u != 0 else 0.0)
         levels = [visit.v * DAC_LEVEL for visit in own]
         signs = [visit.sign for visit in own]
         groups = [visit.code for visit in own]
         if bits and path == "even":
             groups = ["all" if u != 0 else group for group, u in zip(groups, inputs)]
-        fit = fit_path(states, inputs, levels, signs, groups, bits=bits and path == "odd")
+        fit = fit_path(states, others, inputs, levels, signs, groups, bits=bits and path == "odd")
         fits[path] = fit
     codes = sorted(fits["odd"]["a"])
     if bits:
@@ -430,8 +442,13 @@ def span_and_steps(mismatches):
     return mismatches[0], mismatches[CODES - 1], max(steps), min(steps)
 
 
-def simulate(name, text, folder):
-    """Run one deck; the log's text, or an error for any ngspice failure."""
+def simulate(name, text, folder, homotopy_ok=False):
+    """Run one deck; the log's text, or an error for any ngspice failure.
+
+    homotopy_ok accepts an operating point that gmin or source stepping reached after the dynamic gmin
+    stepping gave up: only the frame deck asks for it, and the phases it finds are checked again in
+    every deck that uses them.
+    """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -441,8 +458,11 @@ def simulate(name, text, folder):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise MatchError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
+    checked = text
+    if homotopy_ok and re.search(r"gmin stepping completed|source stepping completed", text):
+        checked = re.sub(r"Warning: Dynamic gmin stepping failed", "", text)
     for pattern in ("Error", "Timestep too small", "failed"):
-        if re.search(rf"\b{pattern}", text):
+        if re.search(rf"\b{pattern}", checked):
             raise MatchError(f"{log} reports '{pattern}'")
     return text
 
@@ -453,7 +473,7 @@ FRAME = re.compile(r"^\s*(frame\w+_\d+)\s*=\s*(\S+)")
 def frame_of(conditions, trim_conditions):
     """The clk edge that starts E+ after reset, from a short run of the phase generator."""
     text = simulate("frame", frame_text(conditions["header"], conditions["netlist"], trim_conditions),
-                    conditions["folder"])
+                    conditions["folder"], homotopy_ok=True)
     values = {}
     for line in text.splitlines():
         found = FRAME.match(line)
@@ -549,6 +569,7 @@ def main():
     for path in ("even", "odd"):
         figure(f"xcoef_{path}_plus", fits[path]["k"]["+"])
         figure(f"xcoef_{path}_minus", fits[path]["k"]["-"])
+        figure(f"carry_{path}", fits[path]["m"])
         figure(f"fit_rms_{path}_uv", fits[path]["rms"] * 1e6)
     figure("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 

@@ -10,23 +10,26 @@ from rione import match
 CASES = Path(__file__).parent / "cases"
 
 
-def synthetic_path(k_plus, k_minus, c_plus, c_minus, b, gains, count=40, seed=3):
-    """States of one path from the transfer equation, with inputs and DAC levels drawn at random."""
+def synthetic_path(k_plus, k_minus, c_plus, c_minus, b, gains, m=0.0, p=0.0, q=0.0, count=40, seed=3):
+    """States of one path from the transfer equation, with inputs, DAC levels and the other path's
+    outputs drawn at random."""
     generator = np.random.default_rng(seed)
     names = list(gains)
-    states, inputs, levels, signs, groups = [0.0], [0.0], [0.0], ["+"], [names[0]]
+    states, others, inputs, levels, signs, groups = [0.0], [0.0], [0.0], [0.0], ["+"], [names[0]]
     for j in range(1, count):
         sign = "+" if j % 2 == 0 else "-"
         group = names[(j * len(names)) // count]
         u = float(generator.uniform(-1, 1))
         v = int(generator.integers(-1, 2))
+        y = float(generator.uniform(-0.3, 0.3))
         k, c = (k_plus, c_plus) if sign == "+" else (k_minus, c_minus)
-        states.append(-k * states[-1] - gains[group] * u + b * v + c)
+        states.append(-k * states[-1] + m * y - gains[group] * u + b * v + p * inputs[-1] + q * levels[-1] + c)
+        others.append(y)
         inputs.append(u)
         levels.append(v)
         signs.append(sign)
         groups.append(group)
-    return states, inputs, levels, signs, groups
+    return states, others, inputs, levels, signs, groups
 
 
 def test_fit_recovers_known_coefficients():
@@ -41,6 +44,17 @@ def test_fit_recovers_known_coefficients():
     assert result["a"][0] == pytest.approx(0.19, rel=1e-9)
     assert result["a"][31] == pytest.approx(0.21, rel=1e-9)
     assert result["rms"] < 1e-12
+
+
+def test_fit_separates_the_previous_phase_and_packet():
+    print("the other path's output and the previous packet, each with its sign")
+    data = synthetic_path(1.008, 1.008, 0.0, 0.0, 0.2, {0: 0.2, 1: 0.21}, m=-0.007, p=6e-6, q=-5e-5)
+    result = match.fit_path(*data)
+    assert result["m"] == pytest.approx(-0.007, abs=1e-9)
+    assert result["p"] == pytest.approx(6e-6, abs=1e-10)
+    assert result["q"] == pytest.approx(-5e-5, abs=1e-10)
+    assert result["k"]["+"] == pytest.approx(1.008, abs=1e-9)
+    assert result["a"][1] / result["b"] == pytest.approx(1.05, rel=1e-9)
 
 
 def test_fit_keeps_the_input_sign():
@@ -60,25 +74,29 @@ def test_fit_rejects_a_reversed_dac():
 
 def test_fit_rejects_short_or_broken_records():
     print("too few visits, unequal lists and non-finite states are errors")
-    states, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {"even": 0.2})
+    states, others, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {"even": 0.2})
     with pytest.raises(match.MatchError):
-        match.fit_path(states[:5], inputs[:5], levels[:5], signs[:5], groups[:5])
+        match.fit_path(states[:5], others[:5], inputs[:5], levels[:5], signs[:5], groups[:5])
     with pytest.raises(match.MatchError):
-        match.fit_path(states, inputs[:-1], levels, signs, groups)
+        match.fit_path(states, others, inputs[:-1], levels, signs, groups)
+    others[9] = float("nan")
+    with pytest.raises(match.MatchError):
+        match.fit_path(states, others, inputs, levels, signs, groups)
+    others[9] = 0.0
     states[7] = float("nan")
     with pytest.raises(match.MatchError):
-        match.fit_path(states, inputs, levels, signs, groups)
+        match.fit_path(states, others, inputs, levels, signs, groups)
 
 
 def test_fit_needs_every_coefficient():
     print("a record without DAC visits cannot give G")
-    states, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {"even": 0.2})
+    states, others, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {"even": 0.2})
     levels = [0] * len(levels)
     states = [0.0]
     for j in range(1, len(inputs)):
         states.append(-states[-1] - 0.2 * inputs[j])
     with pytest.raises(match.MatchError):
-        match.fit_path(states, inputs, levels, signs, groups)
+        match.fit_path(states, others, inputs, levels, signs, groups)
 
 
 def test_mismatch_known_values_and_sign():
@@ -169,7 +187,9 @@ def test_plan_alternates_paths_and_signs():
     inputs = [v for v in visits if v.u != 0]
     assert {v.code for v in inputs} == {0, 31}
     assert all(v.v == np.sign(v.u) and abs(v.u) == match.INPUT_LEVEL for v in inputs)
-    assert [v.v for v in inputs if v.path == "odd"] == [1, -1, 1, -1]
+    assert [v.v for v in inputs if v.path == "odd"] == [1, -1, -1, 1]
+    segment = [v.v for v in visits if v.u == 0][2 * match.WARM_VISITS:]
+    assert segment[0::2] != segment[1::2]
     with pytest.raises(match.MatchError):
         match.plan([])
     with pytest.raises(match.MatchError):
@@ -186,19 +206,22 @@ def test_one_visit_a_code_takes_the_parity_sign():
     assert match.parity(7) == 1 and match.parity(6) == 0
 
 
-def sweep_values(weights, offset=-0.015, k=1.004, noise=0.0, extra=None, seed=2):
-    """Measures of a one-visit-a-code sweep from the transfer equation with a bank of known weights."""
+def sweep_values(weights, offset=-0.015, k=1.004, m=-0.007, q=3e-5, noise=0.0, extra=None, seed=2):
+    """Measures of a one-visit-a-code sweep from the transfer equation with a bank of known weights,
+    the previous phase's output and the previous packet."""
     generator = np.random.default_rng(seed)
     visits = match.plan(list(range(32)), per_code=1)
-    values, state = {}, {"even": 0.0, "odd": 0.0}
+    values, state, level = {}, {"even": 0.0, "odd": 0.0}, {"even": 0, "odd": 0}
     for visit in visits:
+        other = state["odd" if visit.path == "even" else "even"]
         gain = 1.0
         if visit.path == "odd":
             gain += offset + float(np.dot(weights, match.bits_of(visit.code)))
             gain += (extra or {}).get(visit.code, 0.0) if visit.u != 0 else 0.0
         c = 1e-3 if visit.sign == "+" else -2e-3
-        state[visit.path] = (-k * state[visit.path] - 0.2 * gain * visit.u + 0.2 * visit.v + c
-                             + generator.normal(0.0, noise))
+        state[visit.path] = (-k * state[visit.path] + m * other - 0.2 * gain * visit.u + 0.2 * visit.v
+                             + q * level[visit.path] + c + generator.normal(0.0, noise))
+        level[visit.path] = visit.v
         values[("state", visit.phase)] = state[visit.path]
         values[("input", visit.phase - 1)] = visit.u
     return visits, values
@@ -242,14 +265,14 @@ def test_mismatches_by_code():
 
 def test_fit_takes_up_a_slow_offset_drift():
     print("a cubic settling of the offset leaves the coefficients unchanged")
-    states, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {0: 0.19, 1: 0.2})
+    states, others, inputs, levels, signs, groups = synthetic_path(1.0, 1.0, 0.0, 0.0, 0.2, {0: 0.19, 1: 0.2})
     count = len(states)
     drifted = [0.0]
     for j in range(1, count):
         drift = 5e-5 * (j / (count - 1)) - 3e-5 * (j / (count - 1)) ** 3
         step = -drifted[-1] - {0: 0.19, 1: 0.2}[groups[j]] * inputs[j] + 0.2 * levels[j] + drift
         drifted.append(step)
-    result = match.fit_path(drifted, inputs, levels, signs, groups)
+    result = match.fit_path(drifted, others, inputs, levels, signs, groups)
     assert result["a"][0] == pytest.approx(0.19, rel=1e-9)
     assert result["a"][1] == pytest.approx(0.2, rel=1e-9)
 
@@ -267,3 +290,21 @@ def test_first_edge_finds_the_first_even_plus_phase():
     del values["framee_0"]
     with pytest.raises(match.MatchError):
         match.first_edge(values, 1.8)
+
+
+def echo_deck(*lines):
+    body = "\n".join(f'echo "{line}"' for line in lines)
+    return f"* homotopy messages\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n"
+
+
+def test_frame_deck_may_take_a_completed_gmin_fallback(tmp_path):
+    text = echo_deck("Warning: Dynamic gmin stepping failed", "Note: True gmin stepping completed")
+    with pytest.raises(match.MatchError):
+        match.simulate("strict", text, tmp_path)
+    match.simulate("frame", text, tmp_path, homotopy_ok=True)
+
+
+def test_unfinished_gmin_fallback_fails_everywhere(tmp_path):
+    text = echo_deck("Warning: Dynamic gmin stepping failed", "Warning: source stepping failed")
+    with pytest.raises(match.MatchError):
+        match.simulate("frame", text, tmp_path, homotopy_ok=True)

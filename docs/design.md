@@ -94,7 +94,9 @@ One block a file under cells/. Leaf cells are listed in signoff/rione.toml; the 
   deb are complements for the PMOS switches to vrefp.
 - dp and dn: v = dp - dn, valid at each falling clk edge; they carry the decision of the last strobe.
 - trimbank: one bank for one side of one path. b0..b4 enable units of 1, 2, 4, 8, 16 Cu and bh a half
-  unit (the even path's banks hold 15.5 units, the built-in offset, with b0..b3 and bh high); the bank's
+  unit (the even path's banks hold 15.5 units, the built-in offset, with b0..b3 and bh high; the odd
+  path's banks hold their half unit too, a centring offset set from the schematic's match bench, so
+  that G_odd/G_even - 1 = (code - 15) x step less the parasitic offset); the bank's
   node B meets the side's summing plate (sum) through the bridge capacitor, and rs resets B with the
   summing-side switch. in is Cs_in's input-side plate.
 
@@ -108,7 +110,8 @@ One block a file under cells/. Leaf cells are listed in signoff/rione.toml; the 
   written beside it.
 - Estimated wire loads on long nets of the upper levels are plain capacitors named cw_*, so that
   they can be dropped once a block is drawn and extracted.
-- Switches: NMOS where the node stays near vcm or below, transmission gates where it swings above,
-  bootstrapped switches for the input.
-- The whole modulator is about 600 MOSFETs, so ngspice runs a 7 us record in minutes: keep device
-  counts small, and save only the nodes that a bench reads.
+- Switches: lvt NMOS where the node stays at the virtual ground or near vcm, lvt transmission gates
+  wherever a node swings or a plate returns to vcm from above (an NMOS whose source sits at vcm has
+  almost no overdrive at ss_cold), and bootstrapped switches for the input.
+- The whole modulator is about 850 MOSFETs, and ngspice runs its 7 us record in 12 to 15 minutes of one
+  core: keep device counts small, and save only the nodes that a bench reads.
