@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= mod
 CORNER ?= tt
 
-.PHONY: all venv test signoff unit pending demo sim clean
+.PHONY: all venv test signoff unit blocks pending demo sim clean
 
 all: venv
 
@@ -29,6 +29,8 @@ test: venv
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	echo "== block benches without locked rows"; \
+	$(MAKE) --no-print-directory blocks || status=1; \
 	echo "== unit tests"; \
 	$(BIN)/python -m pytest -q tests || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
@@ -41,6 +43,17 @@ signoff: venv
 unit: venv
 	$(BIN)/python -m pytest -q tests
 
+# Benches that print figures with no locked row: switch voltages (bootsw), gaps and skew (clkgen),
+# register margins (quant), at the corners where each is hardest
+blocks: venv
+	@for run in bootsw:tt bootsw:ff_cold clkgen:ff_cold clkgen:ss_hot quant:tt quant:ff_cold; do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "-- $$bench at $$corner"; \
+	  signoff sim signoff/rione.toml $$bench --corner $$corner --samples 0 --out build/blocks/$$bench-$$corner \
+	    > build/blocks-$$bench-$$corner.log 2>&1 || { cat build/blocks-$$bench-$$corner.log; exit 1; }; \
+	  grep -E "^$$bench $$corner:" build/blocks-$$bench-$$corner.log | tr ',' '\n' | grep -vE "^ *(edge|at|check)_" ; \
+	done
+
 pending:
 	@cat signoff/pending
 
@@ -51,7 +64,7 @@ sim: venv
 # Whole modulator at typical and its spectrum
 demo: venv
 	signoff sim signoff/rione.toml mod --corner tt
-	$(BIN)/python -m rione.plots spectrum build/signoff/rione.sim.mod/spec/mod/tt build/demo/spectrum.png
+	$(BIN)/python -m rione.plots spectrum build/signoff/rione.sim.mod/spec/mod/tt build/demo/spectrum.png "schematic, tt, make demo"
 
 clean:
 	rm -rf build

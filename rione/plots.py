@@ -9,7 +9,7 @@ from rione import spectrum
 from rione.modpost import TONE_HZ
 
 
-def spectrum_plot(folder, target, title=None):
+def spectrum_plot(folder, target, label=""):
     """Hann-windowed spectrum of a whole-modulator record (bitstream.txt in a mod run folder)."""
     import matplotlib
     matplotlib.use("Agg")
@@ -28,7 +28,8 @@ def spectrum_plot(folder, target, title=None):
     axis.set_ylim(-80, 5)
     axis.set_xlim(0, 16)
     tone = spectrum.tone_dbfs(v, TONE_HZ)
-    axis.set_title(title or f"{v.size}-sample record, tone {tone:.2f} dBFS at {TONE_HZ / 1e6:g} MHz", fontsize=9)
+    title = f"{v.size}-sample record, tone {tone:.2f} dBFS at {TONE_HZ / 1e6:g} MHz"
+    axis.set_title(f"{title} ({label})" if label else title, fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
@@ -37,9 +38,9 @@ def spectrum_plot(folder, target, title=None):
 
 
 def main(argv):
-    if len(argv) != 4 or argv[1] != "spectrum":
-        raise SystemExit("usage: python -m rione.plots spectrum RUN_FOLDER TARGET.png")
-    spectrum_plot(argv[2], argv[3])
+    if len(argv) not in (4, 5) or argv[1] != "spectrum":
+        raise SystemExit("usage: python -m rione.plots spectrum RUN_FOLDER TARGET.png [LABEL]")
+    spectrum_plot(argv[2], argv[3], argv[4] if len(argv) == 5 else "")
 
 
 if __name__ == "__main__":
