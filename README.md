@@ -48,8 +48,8 @@ signoff/pending with their reason.
 | swing_res1 | mod.swing1_v | <= 0.5 V | 0.412 | 0.445 | 0.442 | 0.410 | met |
 | swing_res2 | mod.swing2_v | <= 0.5 V | 0.420 | 0.456 | 0.452 | 0.431 | met |
 | power | mod.power_mw | <= 9 mW at tt | 1.64 | 1.49 | 1.58 | 1.70 | met |
-| match_after | match.mis_after_pct | <= 0.1% | 0.035 | 0.28, 4 of 8 seeds gave no value | no value (gmin fallback) | 0.059 | open |
-| match_before (printed) | match.mis_before_pct | printed | 0.151 | 1.14 | no value | 0.140 | printed |
+| match_after | match.mis_after_pct | <= 0.1% | 0.035 | 0.28 (4 of 8 seeds gave no value) | 0.008 (7 of 8 seeds gave no value: gmin fallback) | 0.059 | open |
+| match_before (printed) | match.mis_before_pct | printed | 0.151 | 1.14 | 0.098 (one seed) | 0.140 | printed |
 | trim_low | match.span_lo_pct | <= -1.5% | -1.512 | -1.463 | no value | -1.521 | missed at ss_cold |
 | trim_high | match.span_hi_pct | >= 1.5% | 1.542 | 1.506 | no value | 1.529 | met where measured |
 | trim_step | match.step_max_pct | <= 0.1% | 0.1009 | 0.1020 | no value | 0.1012 | missed |
