@@ -1,7 +1,7 @@
 # Design review findings and where they are shown
 
-The plan was reviewed once before any circuit existed (R1 to R12 below; the failing cases and the
-fixes are those of the design review). This table names, for each finding, the bench, row or test
+The findings R1 to R12 come from the design review of the plan, held before any circuit existed; the
+failing cases and the fixes are those of that review. This table names, for each finding, the bench, row or test
 that shows it stays fixed, and its state on the schematic today. A state names the run that made it.
 
 | id | finding | fix in the circuit | shown by | state |
