@@ -1,0 +1,23 @@
+# Match bench: corner decks fail at ss_cold and ss_hot
+
+In the whole sign-off run (`make test`, schematic) the match bench gave every figure at tt and
+ff_cold, nominal and on the 8 seeds, but 11 of its 32 seeded runs and the nominal run at ss_hot gave
+no value, so match_after and the trim rows stand in signoff/pending.
+
+What the logs in build/signoff/rione/spec/match/ show:
+
+- ss_hot, nominal and 7 of 8 seeds: the corner deck (corner_held) reports "Dynamic gmin stepping
+  failed" before its operating point converges by another route, and the bench refuses any log that
+  says "failed" in a deck whose state it measures. The frame deck may take such an operating point,
+  since every deck checks the phases again, but corner_held may not.
+- ss_cold, seeds 1, 2, 5 and 8: the corner deck's fit leaves 790 uV rms (seed 1), or phase 0 is not
+  driven as the frame deck predicted (seed 2). At ss_cold the first phase edge comes about 0.6 ns
+  after the clk edge and the bench's DAC gate sources switch 1.5 ns after it, so the bench's stand-in
+  for the quantizer's DAC timing is closer to the phase edges than the real decode is.
+- ss_cold, seeds 3 and 6: the held code reads 0.28% at the corner, and code 16 reads 1.1% on some
+  seeds against about 0.1% in the search at 27 C and 1.8 V on the same die.
+
+Not fixed yet. Next: start every deck from a transient reset instead of an operating point (as the
+mod bench does, with uic and rst), so that no deck depends on ngspice's homotopy; time the DAC gate
+sources from the phases rather than from the clk edge; then look at the ss_cold drift of code 16 with
+the two paths' trim banks side by side.
