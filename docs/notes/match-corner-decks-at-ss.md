@@ -11,9 +11,10 @@ What the logs in build/signoff/rione/spec/match/ show:
   says "failed" in a deck whose state it measures. The frame deck may take such an operating point,
   since every deck checks the phases again, but corner_held may not.
 - ss_cold, seeds 1, 2, 5 and 8: the corner deck's fit leaves 790 uV rms (seed 1), or phase 0 is not
-  driven as the frame deck predicted (seed 2). At ss_cold the first phase edge comes about 0.6 ns
-  after the clk edge and the bench's DAC gate sources switch 1.5 ns after it, so the bench's stand-in
-  for the quantizer's DAC timing is closer to the phase edges than the real decode is.
+  driven as the frame deck predicted (seed 2). At ss_cold the old phase falls about 0.6 ns after the
+  clk edge and the next one rises after the gap, about 2 ns after it (clkgen bench), while the bench's
+  DAC gate sources switch 1.5 ns after the clk edge, inside the gap. The real decode gates the DAC with
+  the phase itself, so this timing is the bench's, not the circuit's.
 - ss_cold, seeds 3 and 6: the held code reads 0.28% at the corner, and code 16 reads 1.1% on some
   seeds against about 0.1% in the search at 27 C and 1.8 V on the same die.
 
