@@ -81,7 +81,8 @@ listed in `signoff/pending` with its reason.
 Python packages (requirements.txt) into build/venv, runs `signoff run` on every configuration in
 signoff/, runs the benches that print figures without locked rows (`make blocks`: bootsw, clkgen and
 quant at their hardest corners), runs the unit tests, prints signoff/pending and the time it took.
-On 8 cores the sign-off run took 51 minutes (3070 s for the spec check), against an aim of 30: the
+On 8 cores a clean clone's `.ci/run` took 58 minutes (3495 s, of which 3014 s for the spec check),
+against an aim of 30: the
 match bench alone is 36 ngspice runs of 4 to 8 minutes each (4 corners, the nominal circuit and 8
 seeds), and the startup bench runs the whole modulator twice at every corner.
 
