@@ -115,3 +115,11 @@ One block a file under cells/. Leaf cells are listed in signoff/rione.toml; the 
   almost no overdrive at ss_cold), and bootstrapped switches for the input.
 - The whole modulator is about 850 MOSFETs, and ngspice runs its 7 us record in 12 to 15 minutes of one
   core: keep device counts small, and save only the nodes that a bench reads.
+
+## Known hazards
+
+- The 8 fF Cg capacitors use minimum lvt NMOS switches near vcm. At ss_cold such a switch has little
+  overdrive, so the g term reads about half its design value in the whole-modulator fit at ff_cold
+  (0.004 against 0.008) and is less certain at ss_cold. g only spreads the noise-transfer zeros, so the
+  rows hold, but these switches are the next to become transmission gates.
+- The bootstrapped switch's worst device voltage at ff_cold is 2.00 V against the 2.08 V rule.
