@@ -1,5 +1,6 @@
 # Rione-trim
 
+SHELL := /bin/bash
 PYTHON ?= python3
 VENV := build/venv
 BIN := $(abspath $(VENV)/bin)
@@ -7,13 +8,15 @@ export PATH := $(BIN):$(PATH)
 export PIP_CACHE_DIR := $(abspath build/pip-cache)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := signoff/ota1.toml signoff/res1_caps.toml signoff/trimbank.toml signoff/rione.toml
+DRAWN := ota1 res1_caps trimbank
+GDS := $(DRAWN:%=build/gds/%.gds)
 BENCH ?= mod
 CORNER ?= tt
 
-.PHONY: all venv test signoff unit blocks pending demo sim clean
+.PHONY: all venv layout plots test signoff unit blocks pending demo sim crossed clean
 
-all: venv
+all: venv layout
 
 venv: $(VENV)/ready
 
@@ -22,22 +25,35 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-input -r requirements.txt
 	touch $@
 
-# CI: every configuration whole, the project's own tests, the pending list
-test: venv
+# Drawn cells of the first resonator, from the klayout.db script
+layout: $(GDS)
+
+$(GDS) &: venv layout/*.py
+	$(BIN)/python -m layout.res1 --out build/gds
+
+# Pictures of the drawn cells for the docs
+plots: venv
+	$(BIN)/python -m layout.res1 --out build/gds --plots docs/plots
+
+# CI: every configuration whole, the project's own tests, the pending list, wall and CPU time
+test: venv layout
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
+	  begin=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "== $$config: $$(( $$(date +%s) - begin )) s wall"; \
 	done; \
 	echo "== block benches without locked rows"; \
 	$(MAKE) --no-print-directory blocks || status=1; \
 	echo "== unit tests"; \
 	$(BIN)/python -m pytest -q tests || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== CI time: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	echo "== CI time: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; \
+	times | tail -n 1 | awk '{print "== CI CPU time (user, system of all children): " $$1 ", " $$2}'; \
 	exit $$status
 
-signoff: venv
+signoff: venv layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 unit: venv
@@ -45,7 +61,8 @@ unit: venv
 
 # Benches that print figures with no locked row: switch voltages (bootsw), gaps and skew (clkgen),
 # register margins (quant), at the corners where each is hardest
-blocks: venv
+blocks: venv layout
+	@mkdir -p build
 	@for run in bootsw:tt bootsw:ff_cold clkgen:ff_cold clkgen:ss_hot quant:tt quant:ff_cold; do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
 	  echo "-- $$bench at $$corner"; \
@@ -58,13 +75,24 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner while designing: make sim BENCH=stab CORNER=ss_hot
-sim: venv
+sim: venv layout
 	signoff sim signoff/rione.toml $(BENCH) --corner $(CORNER) --samples 0
 
+# Each block's shortest bench once at the crossings of the specification's ranges (docs/crossed.md)
+crossed: venv layout
+	@for corner in ss_cold_high_supply ff_hot_low_supply sf fs ss_cold_passives_low ff_cold_passives_high; do \
+	  for bench in bootsw clkgen quant stab settle; do \
+	    echo "-- $$bench at $$corner"; \
+	    signoff sim sweeps/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner \
+	      > build/crossed-$$bench-$$corner.log 2>&1 || echo "$$bench at $$corner: the run failed, see build/crossed-$$bench-$$corner.log"; \
+	    grep -E "^$$bench $$corner:" build/crossed-$$bench-$$corner.log; \
+	  done; \
+	done
+
 # Whole modulator at typical and its spectrum
-demo: venv
-	signoff sim signoff/rione.toml mod --corner tt
-	$(BIN)/python -m rione.plots spectrum build/signoff/rione.sim.mod/spec/mod/tt build/demo/spectrum.png "schematic, tt, make demo"
+demo: venv layout
+	signoff sim signoff/rione.toml mod --corner tt --samples 0 --out build/demo/run
+	$(BIN)/python -m rione.plots spectrum build/demo/run/spec/mod/tt build/demo/spectrum.png "extracted first resonator, tt, make demo"
 
 clean:
 	rm -rf build

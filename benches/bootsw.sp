@@ -3,7 +3,8 @@
 * supplies
 vsupply vdd_dut 0 {vdd}
 vsupply_ron vdd_ron 0 {vdd}
-vcm vcm 0 0.9
+vcm vcm_source 0 0.9
+rcm vcm_source vcm 10
 
 * phase drive, clkgen-like edges
 ven en_source 0 pulse(0 {vdd} 1n 100p 100p 29n 62.5n)

@@ -10,11 +10,14 @@ Rione whole modulator at -6 dBFS
 * Device under test, trim at the untrimmed default (code 16)
 Xdut vdd 0 inp inn vrefp vrefn vcm ibias clk rst 0 0 0 0 vdd dp dn rione
 
-* Supply, references and bias
+* Supply, references through 10 ohm as a reference buffer and its wiring, and bias
 Vdd vdd 0 {vdd}
-Vrefp vrefp 0 1.4
-Vrefn vrefn 0 0.4
-Vcm vcm 0 0.9
+Vrefp refp_source 0 1.4
+Rrefp refp_source vrefp 10
+Vrefn refn_source 0 0.4
+Rrefn refn_source vrefn 10
+Vcm cm_source 0 0.9
+Rcm cm_source vcm 10
 Ibias ibias 0 20u
 
 * Input: 8.25 MHz, 0.5 V differential peak, through 2 x 100 ohm
@@ -33,14 +36,14 @@ Rrst srst rst 50
 Cdp dp 0 20f
 Cdn dn 0 20f
 
-.save v(vdd) v(vrefp) v(vrefn) v(vcm) v(clk) v(dp) v(dn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vcm)
+.save v(vdd) v(refp_source) v(refn_source) v(cm_source) v(clk) v(dp) v(dn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vcm)
 .tran 0.1n 7.03u 2u 0.2n uic
 
 .control
 set num_threads=1
 run
 * Power over the 128-cycle record
-let supply = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn) + v(vcm)*i(vcm))
+let supply = -(v(vdd)*i(vdd) + v(refp_source)*i(vrefp) + v(refn_source)*i(vrefn) + v(cm_source)*i(vcm))
 meas tran power_w avg supply from=3u to=7u
 let power_mw = power_w*1000
 print power_mw

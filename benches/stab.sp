@@ -76,6 +76,55 @@ xload1o outp1 outn1 vcm o ob vdd vss bench_load c=200
 cw_outp1 outp1 0 20f
 cw_outn1 outn1 0 20f
 
+* bias replicas of OTA1's signal-path devices
+* OTA1 is simulated from its extraction, whose devices have no schematic names to probe. Each replica
+* is one finger of a signal-path device whose terminals copy that device's nodes through unity
+* buffers of the bench, so that it loads nothing and reports the same vdsat.
+ed_in1 replica_d_in1 0 xota1.foldn 0 1
+eg_in1 replica_g_in1 0 inp1 0 1
+es_in1 replica_s_in1 0 xota1.tail 0 1
+xreplica_in1 replica_d_in1 replica_g_in1 replica_s_in1 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ed_in2 replica_d_in2 0 xota1.foldp 0 1
+eg_in2 replica_g_in2 0 inn1 0 1
+es_in2 replica_s_in2 0 xota1.tail 0 1
+xreplica_in2 replica_d_in2 replica_g_in2 replica_s_in2 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ed_tail replica_d_tail 0 xota1.tail 0 1
+eg_tail replica_g_tail 0 xota1.vbn 0 1
+es_tail replica_s_tail 0 0 0 1
+xreplica_tail replica_d_tail replica_g_tail replica_s_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ed_src1 replica_d_src1 0 xota1.foldn 0 1
+eg_src1 replica_g_src1 0 xota1.vbp 0 1
+es_src1 replica_s_src1 0 vdd 0 1
+xreplica_src1 replica_d_src1 replica_g_src1 replica_s_src1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ed_src2 replica_d_src2 0 xota1.foldp 0 1
+eg_src2 replica_g_src2 0 xota1.vbp 0 1
+es_src2 replica_s_src2 0 vdd 0 1
+xreplica_src2 replica_d_src2 replica_g_src2 replica_s_src2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ed_cp1 replica_d_cp1 0 outn1 0 1
+eg_cp1 replica_g_cp1 0 xota1.vbcp 0 1
+es_cp1 replica_s_cp1 0 xota1.foldn 0 1
+xreplica_cp1 replica_d_cp1 replica_g_cp1 replica_s_cp1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ed_cp2 replica_d_cp2 0 outp1 0 1
+eg_cp2 replica_g_cp2 0 xota1.vbcp 0 1
+es_cp2 replica_s_cp2 0 xota1.foldp 0 1
+xreplica_cp2 replica_d_cp2 replica_g_cp2 replica_s_cp2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ed_cn1 replica_d_cn1 0 outn1 0 1
+eg_cn1 replica_g_cn1 0 xota1.vbcn 0 1
+es_cn1 replica_s_cn1 0 xota1.sinkn 0 1
+xreplica_cn1 replica_d_cn1 replica_g_cn1 replica_s_cn1 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+ed_cn2 replica_d_cn2 0 outp1 0 1
+eg_cn2 replica_g_cn2 0 xota1.vbcn 0 1
+es_cn2 replica_s_cn2 0 xota1.sinkp 0 1
+xreplica_cn2 replica_d_cn2 replica_g_cn2 replica_s_cn2 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+ed_sink1 replica_d_sink1 0 xota1.sinkn 0 1
+eg_sink1 replica_g_sink1 0 xota1.cmfb 0 1
+es_sink1 replica_s_sink1 0 0 0 1
+xreplica_sink1 replica_d_sink1 replica_g_sink1 replica_s_sink1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ed_sink2 replica_d_sink2 0 xota1.sinkp 0 1
+eg_sink2 replica_g_sink2 0 xota1.cmfb 0 1
+es_sink2 replica_s_sink2 0 0 0 1
+xreplica_sink2 replica_d_sink2 replica_g_sink2 replica_s_sink2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * second OTA in transfer
 xota2 inp2 inn2 outp2 outn2 vcm ibias2 e o vdd vss ota2
 xeven2 inp2 inn2 outp2 outn2 vcm step2p step2n e eb o ob vdd vss bench_path ci=200 cfix=200 cdac=80
@@ -114,7 +163,7 @@ cw_outn2 outn2 0 20f
 .control
 * signal nodes and signal-path devices
 save v(outp1) v(outn1) v(inp1) v(inn1) v(outp2) v(outn2) v(inp2) v(inn2)
-save @m.xota1.xmin1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota1.xmin1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xota1.xmin2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota1.xmin2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xota1.xmtail.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmtail.msky130_fd_pr__nfet_01v8[vdsat] @m.xota1.xmsrc1.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmsrc1.msky130_fd_pr__pfet_01v8[vdsat] @m.xota1.xmsrc2.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmsrc2.msky130_fd_pr__pfet_01v8[vdsat] @m.xota1.xmcp1.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmcp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xota1.xmcp2.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmcp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xota1.xmcn1.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcn1.msky130_fd_pr__nfet_01v8[vdsat] @m.xota1.xmcn2.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcn2.msky130_fd_pr__nfet_01v8[vdsat] @m.xota1.xmsink1.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmsink1.msky130_fd_pr__nfet_01v8[vdsat] @m.xota1.xmsink2.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmsink2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xreplica_in1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xreplica_in1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreplica_in2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xreplica_in2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xreplica_tail.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_tail.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica_src1.msky130_fd_pr__pfet_01v8[vds] @m.xreplica_src1.msky130_fd_pr__pfet_01v8[vdsat] @m.xreplica_src2.msky130_fd_pr__pfet_01v8[vds] @m.xreplica_src2.msky130_fd_pr__pfet_01v8[vdsat] @m.xreplica_cp1.msky130_fd_pr__pfet_01v8[vds] @m.xreplica_cp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xreplica_cp2.msky130_fd_pr__pfet_01v8[vds] @m.xreplica_cp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xreplica_cn1.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_cn1.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica_cn2.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_cn2.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica_sink1.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_sink1.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica_sink2.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_sink2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xota2.xmin1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota2.xmin1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xota2.xmin2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota2.xmin2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xota2.xmtail.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmtail.msky130_fd_pr__nfet_01v8[vdsat] @m.xota2.xmsrc1.msky130_fd_pr__pfet_01v8[vds] @m.xota2.xmsrc1.msky130_fd_pr__pfet_01v8[vdsat] @m.xota2.xmsrc2.msky130_fd_pr__pfet_01v8[vds] @m.xota2.xmsrc2.msky130_fd_pr__pfet_01v8[vdsat] @m.xota2.xmcp1.msky130_fd_pr__pfet_01v8[vds] @m.xota2.xmcp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xota2.xmcp2.msky130_fd_pr__pfet_01v8[vds] @m.xota2.xmcp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xota2.xmcn1.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmcn1.msky130_fd_pr__nfet_01v8[vdsat] @m.xota2.xmcn2.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmcn2.msky130_fd_pr__nfet_01v8[vdsat] @m.xota2.xmsink1.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmsink1.msky130_fd_pr__nfet_01v8[vdsat] @m.xota2.xmsink2.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmsink2.msky130_fd_pr__nfet_01v8[vdsat]
 
 * run from the initial state, keep the last even phase
@@ -122,57 +171,57 @@ tran 10p 311n 279n 10p uic
 
 * saturation margin and common mode, OTA1, from 1 ns before the step
 let sat1 = 10
-let margin = abs(@m.xota1.xmin1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota1.xmin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = abs(@m.xreplica_in1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xreplica_in1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmin2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota1.xmin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = abs(@m.xreplica_in2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xreplica_in2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xreplica_tail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_tail.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmsrc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmsrc1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xreplica_src1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_src1.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmsrc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmsrc2.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xreplica_src2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_src2.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmcp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmcp1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xreplica_cp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_cp1.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmcp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmcp2.msky130_fd_pr__pfet_01v8[vdsat])
+let margin = abs(@m.xreplica_cp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica_cp2.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmcn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcn1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xreplica_cn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_cn1.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmcn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcn2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xreplica_cn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_cn2.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmsink1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmsink1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xreplica_sink1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_sink1.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst
 end
-let margin = abs(@m.xota1.xmsink2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmsink2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xreplica_sink2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_sink2.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran worst min margin from=288.75n to=311n
 if worst < sat1
   let sat1 = worst

@@ -11,11 +11,14 @@ Rione common-mode start-up from both rails
 Xhigh vdd 0 inphigh innhigh vrefp vrefn vcm ibiashigh clkhigh rsthigh 0 0 0 0 vdd dphigh dnhigh rione
 Xlow vdd 0 inplow innlow vrefp vrefn vcm ibiaslow clklow rstlow 0 0 0 0 vdd dplow dnlow rione
 
-* Supply and references, ideal and shared
+* Supply, and references through 10 ohm, shared
 Vdd vdd 0 {vdd}
-Vrefp vrefp 0 1.4
-Vrefn vrefn 0 0.4
-Vcm vcm 0 0.9
+Vrefp refp_source 0 1.4
+Rrefp refp_source vrefp 10
+Vrefn refn_source 0 0.4
+Rrefn refn_source vrefn 10
+Vcm cm_source 0 0.9
+Rcm cm_source vcm 10
 
 * Bias, input, clock, reset and loads: one set a copy, as in the mod bench
 Ibiashigh ibiashigh 0 20u
@@ -45,7 +48,7 @@ Cdnlow dnlow 0 20f
 * Power-up state
 * The supply and references start at their values, so that no node is kicked at t = 0 and each copy
 * starts where its .ic puts it; every other node starts at 0 V, as in the mod bench.
-.ic v(vdd)={vdd} v(vrefp)=1.4 v(vrefn)=0.4 v(vcm)=0.9
+.ic v(vdd)={vdd} v(vrefp)=1.4 v(vrefn)=0.4 v(vcm)=0.9 v(refp_source)=1.4 v(refn_source)=0.4 v(cm_source)=0.9
 .ic v(xhigh.x1p)={vdd} v(xhigh.x1n)={vdd} v(xhigh.xres1.xamplifier.cmfb)={vdd}
 .ic v(xhigh.x2p)={vdd} v(xhigh.x2n)={vdd} v(xhigh.xres2.xota.cmfb)={vdd}
 .ic v(xlow.x1p)=0 v(xlow.x1n)=0 v(xlow.xres1.xamplifier.cmfb)=0

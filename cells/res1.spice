@@ -99,7 +99,8 @@ xminus_right_even_n_p ci_even_n_right emb x1n vdd sky130_fd_pr__pfet_01v8_lvt w=
 xshort_even_n ci_even_n_left r ci_even_n_right vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset short, only while rst is high
 
 * odd path
-* It samples during e and transfers during o. Its banks follow the trim pins.
+* It samples during e and transfers during o. Its banks follow the trim pins with the half unit idle,
+* so the two paths match at code 15.5 by unit counts.
 
 * odd input sampling, p side
 xsample_odd_p inp input_odd_p e eb vdd vss bootsw
@@ -107,7 +108,7 @@ xbottom_odd_p sum_odd_p ea vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.1
 xinput_rest_odd_p input_odd_p o vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input-side plate to vcm for the transfer
 xinput_rest_odd_p_p input_odd_p ob vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the plate comes down from up to 1.4 V, where the nmos is off
 xtransfer_odd_p sum_odd_p o summing_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vcm: body effect halves the overdrive at ss_cold
-xbank_odd_p trim0 trim1 trim2 trim3 trim4 vdd input_odd_p sum_odd_p ea vcm vdd vss trimbank
+xbank_odd_p trim0 trim1 trim2 trim3 trim4 vss input_odd_p sum_odd_p ea vcm vdd vss trimbank
 
 * odd DAC, p side
 xdac_up_odd_p dac_odd_p uob vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ to vrefp, 1.4 V: a pmos sees 1.4 V of drive; 2 um settles 200 fF in about 1 ns
@@ -144,7 +145,7 @@ xbottom_odd_n sum_odd_n ea vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.1
 xinput_rest_odd_n input_odd_n o vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input-side plate to vcm for the transfer
 xinput_rest_odd_n_p input_odd_n ob vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the plate comes down from up to 1.4 V, where the nmos is off
 xtransfer_odd_n sum_odd_n o summing_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vcm: body effect halves the overdrive at ss_cold
-xbank_odd_n trim0 trim1 trim2 trim3 trim4 vdd input_odd_n sum_odd_n ea vcm vdd vss trimbank
+xbank_odd_n trim0 trim1 trim2 trim3 trim4 vss input_odd_n sum_odd_n ea vcm vdd vss trimbank
 
 * odd DAC, n side
 xdac_up_odd_n dac_odd_n dob vrefp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ to vrefp, 1.4 V: a pmos sees 1.4 V of drive; 2 um settles 200 fF in about 1 ns

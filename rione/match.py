@@ -13,7 +13,7 @@ import numpy as np
 PERIOD = 31.25e-9
 CLOCK_DELAY = 2e-9
 EDGE = 100e-12
-RESET_EDGES = 8
+RESET_EDGES = 9
 FRAME_SEARCH = 6
 VCM = 0.9
 VREFP = 1.4
@@ -21,11 +21,12 @@ VREFN = 0.4
 DAC_LEVEL = VREFP - VREFN
 CODES = 32
 DEFAULT_CODE = 16
+# a seeded die's search: both ends, which set the span of the bit model, and the codes about the
+# centre, where the trimmed code of a die within +-0.4% of mismatch lies
+SEEDED_SEARCH = [0, 31] + list(range(11, 21))
 
 # schedule of a visit, from the rising clk edge that starts its phase
 INPUT_CHANGE = 5e-9
-DAC_SET = 1.5e-9
-DAC_CLEAR = 5e-9
 READ_BEFORE_EDGE = 0.2e-9
 
 WARM_VISITS = 2
@@ -37,6 +38,7 @@ MEMORY_SEGMENT = [(1, 0), (0, 0), (0, -1), (1, 0), (-1, 0), (-1, 0), (0, 1), (1,
 INPUT_LEVEL = 1.0  # V differential, the DAC level
 BITS = 5
 FIT_LIMIT_UV = 200.0
+REFINED_LIMIT_UV = 20.0  # a tenth of a step at the code visits
 
 
 class MatchError(RuntimeError):
@@ -73,22 +75,26 @@ def plan(codes, per_code=2):
     x(j) = -k x(j-1) - a u + b v stays within a few mV of zero: each code is read from the small
     remainder b v - a u = b v (1 - G), at the same state as every other code. Two visits a code
     leave the offset out of each code's G; their order alternates from code to code, so that the
-    remainders do not walk the state away. One visit a code takes the sign of the code's parity, which
+    remainders do not walk the state away; four visits a code run the pair forward and back. One visit a code takes the sign of the code's parity, which
     is orthogonal to the offset and the five bits of the bank's least-squares model.
     The memory segment gives each path its own DAC levels (and no input), which sets the state terms of
     the fit; the code visits are the same for both paths.
     """
     if len(codes) == 0:
         raise MatchError("no trim code to measure")
-    if per_code not in (1, 2):
-        raise MatchError(f"{per_code} visits a code: only 1 or 2")
+    if per_code not in (1, 2, 4):
+        raise MatchError(f"{per_code} visits a code: only 1, 2 or 4")
     for code in codes:
         if not 0 <= int(code) < CODES or int(code) != code:
             raise MatchError(f"trim code {code} is not one of 0..{CODES - 1}")
     items = [(codes[0], 0.0, 0, 0)] * WARM_VISITS
     items += [(codes[0], 0.0, even, odd) for even, odd in MEMORY_SEGMENT]
     for index, code in enumerate(codes):
-        signs = ((1, -1) if index % 2 == 0 else (-1, 1)) if per_code == 2 else (1 - 2 * parity(code),)
+        if per_code == 1:
+            signs = (1 - 2 * parity(code),)
+        else:
+            pair = (1, -1) if index % 2 == 0 else (-1, 1)
+            signs = pair if per_code == 2 else pair + pair[::-1]
         items += [(code, sign * INPUT_LEVEL, sign, sign) for sign in signs]
     visits = []
     for index in range(2 * len(items)):
@@ -121,8 +127,8 @@ def step_points(changes, initial, edge=EDGE):
     return points
 
 
-def clock_lines(settings):
-    """Clock, reset and the phase generator, as in every deck of this bench."""
+def clock_lines():
+    """Clock, reset and the phase generator, as in benches/match.sp."""
     reset_fall = CLOCK_DELAY + (RESET_EDGES - 0.5) * PERIOD
     return ["", "* clock and reset",
             f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {EDGE:.1e} {EDGE:.1e} "
@@ -139,14 +145,14 @@ def frame_text(header, netlist, trim_conditions):
     lines = ["* Phase generator frame", f".include {header}", f".include {netlist}"]
     if trim_conditions:
         lines += [".temp 27", ".param vdd=1.8"]
-    lines += ["vsupply vdd 0 {vdd}"] + clock_lines(None)
+    lines += ["vsupply vdd 0 {vdd}"] + clock_lines()
     for name in ("e", "o", "ea", "oa", "ep", "em", "op", "om", "epa", "ema", "opa", "oma"):
         lines.append(f"cload_{name} {name} 0 60f")
     for index in range(FRAME_SEARCH):
         middle = phase_start(index) + PERIOD / 2
         for name in ("e", "ep"):
             lines.append(f".meas tran frame{name}_{index} find v({name}) at={middle:.6e}")
-    lines += [".save v(e) v(ep)", f".tran 100p {phase_start(FRAME_SEARCH):.6e} 0 1n", ".end", ""]
+    lines += [".save v(e) v(ep)", f".tran 100p {phase_start(FRAME_SEARCH):.6e} 0 1n uic", ".end", ""]
     return "\n".join(lines)
 
 
@@ -161,13 +167,23 @@ def first_edge(values, vdd):
     raise MatchError(f"no E+ phase within {FRAME_SEARCH} phases after reset")
 
 
-def deck_text(visits, header, netlist, root, trim_conditions, first=RESET_EDGES):
-    """A charge-transfer deck of the first resonator, both paths in one transient."""
+def conditions_text(header, netlist, root, trim_conditions):
+    """Models, cells and, for the search, the trim conditions on the same die."""
+    lines = ["* Models, cells and conditions", f".include {header}", f".include {netlist}",
+             f".include {root}/cells/res1.spice"]
+    if trim_conditions:
+        lines += ["", "* trim conditions on the same die", ".temp 27", ".param vdd=1.8"]
+    return "\n".join(lines) + "\n"
+
+
+def schedule_text(visits, first=RESET_EDGES):
+    """Sources, measures and the transient of one condition, for benches/match.sp."""
     def start_of(index):
         return phase_start(index, first)
 
     last = max(visit.phase for visit in visits)
     stop = start_of(last + 1) + 2e-9
+    reset_end = CLOCK_DELAY + (RESET_EDGES - 0.5) * PERIOD
 
     # input: the level for the path sampling in phase k is applied early in phase k
     sampled = {visit.phase - 1: visit.u for visit in visits}
@@ -175,66 +191,34 @@ def deck_text(visits, header, netlist, root, trim_conditions, first=RESET_EDGES)
     positive = step_points([(t, VCM + u / 2) for t, u in input_changes], VCM)
     negative = step_points([(t, VCM - u / 2) for t, u in input_changes], VCM)
 
-    # DAC gates of each path, set inside its own transfer phase
-    gates = {}
+    # DAC level requests of each path, set in the middle of the phase before its visit, when its own
+    # phase is low, and held to the middle of the phase after it
+    requests = {}
     for path in ("even", "odd"):
-        up, down, rest = [], [], []
-        for visit in visits:
-            if visit.path != path:
-                continue
-            start, end = start_of(visit.phase), start_of(visit.phase + 1)
-            if visit.v != 0:
-                rest += [(start + DAC_SET - 0.2e-9, 0.0), (end + DAC_CLEAR + 0.2e-9, 1.0)]
-                target = up if visit.v > 0 else down
-                target += [(start + DAC_SET, 1.0), (end + DAC_CLEAR, 0.0)]
-        gates[path] = (step_points(up, 0.0), step_points(down, 0.0), step_points(rest, 1.0))
+        changes = [(start_of(visit.phase) - PERIOD / 2, visit.v) for visit in visits if visit.path == path]
+        requests[f"up_{path}"] = step_points([(t, float(v > 0)) for t, v in changes], 0.0)
+        requests[f"down_{path}"] = step_points([(t, float(v < 0)) for t, v in changes], 0.0)
 
     # odd bank code, changed inside the odd path's transfer phase before the visit that samples it
-    code_changes = []
-    for visit in visits:
-        if visit.path == "odd":
-            code_changes.append((start_of(visit.phase - 2) + INPUT_CHANGE, visit.code))
-    code_changes.sort()
+    code_changes = sorted((start_of(visit.phase - 2) + INPUT_CHANGE, visit.code)
+                          for visit in visits if visit.path == "odd")
     first_code = visits[1].code if len(visits) > 1 else visits[0].code
 
-    lines = ["* First resonator path match", f".include {header}", f".include {netlist}",
-             f".include {root}/cells/res1.spice"]
-    if trim_conditions:
-        lines += ["", "* trim conditions on the same die", ".temp 27", ".param vdd=1.8"]
-    lines += ["", "* supplies and references through their source impedance",
-              "vsupply vdd 0 {vdd}",
-              f"vcommon vcm_source 0 {VCM}", "rcommon vcm_source vcm 10",
-              f"vreference_p vrefp_source 0 {VREFP}", "rreference_p vrefp_source vrefp 10",
-              f"vreference_n vrefn_source 0 {VREFN}", "rreference_n vrefn_source vrefn 10",
-              "ibias ibias 0 10u"]
-    lines += clock_lines(None)
-    lines += ["", "* input through half the differential source each",
-              f"vinput_p inp_source 0 pwl({pwl(positive)})", "rinput_p inp_source inp 100",
-              f"vinput_n inn_source 0 pwl({pwl(negative)})", "rinput_n inn_source inn 100",
-              "", "* second resonator output held at vcm",
-              "rstate_p vcm x2p 1k", "rstate_n vcm x2n 1k",
-              "", "* DAC gates"]
-    for path, (up, down, rest) in gates.items():
-        suffix = "e" if path == "even" else "o"
-        for name, points, inverted in ((f"u{suffix}", up, f"u{suffix}b"), (f"d{suffix}", down, f"d{suffix}b"),
-                                       (f"z{suffix}", rest, None)):
-            scaled = " ".join(f"{t:.6e} {{{value:g}*vdd}}" for t, value in points)
-            lines += [f"vgate_{name} {name}_source 0 pwl({scaled})", f"rgate_{name} {name}_source {name} 100"]
-            if inverted:
-                scaled = " ".join(f"{t:.6e} {{{1 - value:g}*vdd}}" for t, value in points)
-                lines += [f"vgate_{inverted} {inverted}_source 0 pwl({scaled})",
-                          f"rgate_{inverted} {inverted}_source {inverted} 100"]
-    lines += ["", "* odd bank code pins"]
-    for bit in range(5):
+    lines = ["* Schedule of one condition", "", "* reset",
+             f".param reset_end={reset_end:.6e}",
+             "", "* input",
+             f"vinput_p inp_source 0 pwl({pwl(positive)})",
+             f"vinput_n inn_source 0 pwl({pwl(negative)})",
+             "", "* DAC level requests"]
+    for name, points in requests.items():
+        scaled = " ".join(f"{t:.6e} {{{value:g}*vdd}}" for t, value in points)
+        lines.append(f"vrequest_{name} {name}_source 0 pwl({scaled})")
+    lines += ["", "* odd bank code"]
+    for bit in range(BITS):
         points = step_points([(t, (code >> bit) & 1) for t, code in code_changes], (first_code >> bit) & 1)
         scaled = " ".join(f"{t:.6e} {{{value:g}*vdd}}" for t, value in points)
-        lines += [f"vtrim{bit} trim{bit}_source 0 pwl({scaled})", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
-    lines += ["", "* first resonator, loaded by the second resonator's sampling capacitors",
-              "xresonator inp inn x1p x1n x2p x2n vcm vrefp vrefn ibias e eb o ob ep epb em emb op opb om omb",
-              "+ ea oa epa ema opa oma r ue ueb de deb ze uo uob do dob zo trim0 trim1 trim2 trim3 trim4 vdd 0 res1",
-              "xload_p x1p vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-              "xload_n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-              "", "* state at the end of each transfer, input at each sampling instant, phase map"]
+        lines.append(f"vtrim{bit} trim{bit}_source 0 pwl({scaled})")
+    lines += ["", "* state at the end of each transfer, input at each sampling instant, phases and DAC gates"]
     for visit in visits:
         k = visit.phase
         end = start_of(k + 1) - READ_BEFORE_EDGE
@@ -246,15 +230,13 @@ def deck_text(visits, header, netlist, root, trim_conditions, first=RESET_EDGES)
         signed = main + ("p" if visit.sign == "+" else "m")
         lines.append(f".meas tran main_{k} find v({main}) at={middle:.6e}")
         lines.append(f".meas tran signed_{k} find v({signed}) at={middle:.6e}")
-    lines += ["", "* a step is 1e-3 of G: Newton tolerances tight; truncation error held near the default",
-              "* (trtol x reltol = 5e-4), and steps may grow to 1 ns between edges",
-              ".options reltol=1e-5 vntol=1e-7 trtol=50",
-              ".save v(x1p) v(x1n) v(inp) v(inn) v(e) v(o) v(ep) v(em) v(op) v(om)",
-              f".tran 100p {stop:.6e} 0 1n", ".end", ""]
+        lines.append(f".meas tran up_{k} find v(u{main}) at={middle:.6e}")
+        lines.append(f".meas tran down_{k} find v(d{main}) at={middle:.6e}")
+    lines += ["", f".tran 100p {stop:.6e} 0 1n uic", ""]
     return "\n".join(lines)
 
 
-MEASURE = re.compile(r"^\s*(statep|staten|inputp|inputn|main|signed)_(\d+)\s*=\s*(\S+)")
+MEASURE = re.compile(r"^\s*(statep|staten|inputp|inputn|main|signed|up|down)_(\d+)\s*=\s*(\S+)")
 
 
 def read_measures(log_text):
@@ -278,7 +260,7 @@ def read_measures(log_text):
 
 
 def check_phases(visits, values, vdd):
-    """Each visit's phase and sign signals were high at its middle."""
+    """Each visit's phase and sign signals were high at its middle, and its DAC gates held its level."""
     for visit in visits:
         for kind in ("main", "signed"):
             level = values.get((kind, visit.phase))
@@ -287,6 +269,14 @@ def check_phases(visits, values, vdd):
             if level < 0.8 * vdd:
                 raise MatchError(f"phase {visit.phase} ({visit.path} {visit.sign}) is not driven by clkgen "
                                  f"as expected: {kind} level {level:.3f} V")
+        gates = [values.get((kind, visit.phase)) for kind in ("up", "down")]
+        if None in gates:
+            continue
+        wanted = (visit.v > 0, visit.v < 0)
+        held = tuple(level > 0.5 * vdd for level in gates)
+        if held != wanted:
+            raise MatchError(f"phase {visit.phase} ({visit.path}) wants DAC level {visit.v}, but its gates "
+                             f"read up {gates[0]:.3f} V, down {gates[1]:.3f} V")
 
 
 def bits_of(code):
@@ -361,6 +351,71 @@ def fit_path(states, others, inputs, levels, signs, groups, bits=False):
     return result
 
 
+def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False):
+    """Second fit of one path on its code visits alone, with b from the first fit.
+
+    The DAC-only visits set b but swing the state by 0.2 V or more, where the linear transfer leaves
+    tens of uV of residual; the code visits keep the state within a few mV. Each code visit that
+    follows another gives
+    x(j) - b v(j) = -k[sign] x(j-1) + m y(j) - a(group) u(j) + r v(j-1) + c[sign],
+    where r is the previous packet (u and v of a code visit carry the same level). k and m are
+    fitted again where the rows allow three more than the unknowns, and else taken from the first fit.
+    Returns the first fit's dictionary with a (a0, w), c, k, m, r, the residuals and their rms replaced.
+    """
+    count = len(states)
+    rows = [j for j in range(1, count) if inputs[j] != 0 and inputs[j - 1] != 0]
+    coded = sorted({groups[j] for j in range(1, count) if inputs[j] != 0})
+    names = sorted({groups[j] for j in rows})
+    if not bits and names != coded:
+        raise MatchError(f"codes {sorted(set(coded) - set(names))} have no code visit after another")
+    gains = [("a0",)] + [("w", bit) for bit in range(BITS)] if bits else [("a", name) for name in names]
+    free = ["k+", "k-", "m"]
+    columns = free + ["c+", "c-", "r"] + gains
+    if len(rows) < len(columns) + 3:
+        columns = ["c+", "c-", "r"] + gains
+        free = []
+    if len(rows) < len(columns) + 1:
+        raise MatchError(f"{len(rows)} code visits cannot refine {len(columns)} coefficients")
+    matrix, target = [], []
+    for j in rows:
+        row = dict.fromkeys(columns, 0.0)
+        known = stage["b"] * levels[j]
+        if free:
+            row["k" + signs[j]] = -states[j - 1]
+            row["m"] = others[j]
+        else:
+            known += -stage["k"][signs[j]] * states[j - 1] + stage["m"] * others[j]
+        row["c" + signs[j]] = 1.0
+        row["r"] = levels[j - 1]
+        if bits:
+            row[("a0",)] = -inputs[j]
+            for bit, on in enumerate(bits_of(groups[j])):
+                row[("w", bit)] = -inputs[j] * on
+        else:
+            row[("a", groups[j])] = -inputs[j]
+        matrix.append([row[column] for column in columns])
+        target.append(states[j] - known)
+    matrix, target = np.array(matrix), np.array(target)
+    if np.linalg.matrix_rank(matrix) < len(columns):
+        raise MatchError("the code visits do not determine every coefficient")
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    value = dict(zip(columns, solution))
+    residual = np.zeros(count)
+    residual[rows] = target - matrix @ solution
+    result = dict(stage)
+    result.update({"c": {"+": value["c+"], "-": value["c-"]}, "r": value["r"], "residual": residual,
+                   "rms": float(np.sqrt(np.mean(residual[rows] ** 2))), "first_rms": stage["rms"]})
+    if free:
+        result.update({"k": {"+": value["k+"], "-": value["k-"]}, "m": value["m"]})
+    if bits:
+        result["a0"] = value[("a0",)]
+        result["w"] = [value[("w", bit)] for bit in range(BITS)]
+        result["a"] = {name: result["a0"] + float(np.dot(result["w"], bits_of(name))) for name in coded}
+    else:
+        result["a"] = {name: value[("a", name)] for name in names}
+    return result
+
+
 def path_gains(visits, values, bits=False):
     """G = a/b of each path by odd-path code, and each path's fit.
 
@@ -386,8 +441,8 @@ def path_gains(visits, values, bits=False):
         groups = [visit.code for visit in own]
         if bits and path == "even":
             groups = ["all" if u != 0 else group for group, u in zip(groups, inputs)]
-        fit = fit_path(states, others, inputs, levels, signs, groups, bits=bits and path == "odd")
-        fits[path] = fit
+        stage = fit_path(states, others, inputs, levels, signs, groups, bits=bits and path == "odd")
+        fits[path] = refine_path(stage, states, others, inputs, levels, signs, groups, bits=bits and path == "odd")
     codes = sorted(fits["odd"]["a"])
     if bits:
         gain_even = fits["even"]["a"]["all"] / fits["even"]["b"]
@@ -418,12 +473,16 @@ def mismatch_pct(gain_odd, gain_even):
     return 100.0 * (gain_odd / gain_even - 1.0)
 
 
-def interpolated_code(low_pct, high_pct):
-    """The code where a straight line through codes 0 and 31 crosses zero, clipped to 0..31."""
-    if not high_pct > low_pct:
-        raise MatchError(f"trim runs backwards or flat: {low_pct:.4f}% at code 0, {high_pct:.4f}% at 31")
-    crossing = -low_pct * (CODES - 1) / (high_pct - low_pct)
-    return int(min(CODES - 1, max(0, round(crossing))))
+def bank_mismatches(even, odd_fit):
+    """G_odd/G_even - 1 in percent at every code, from the odd path's bit model of the bank."""
+    gains = set(even.values())
+    if len(gains) != 1:
+        raise MatchError("the bit model needs one even-path gain")
+    gain_even = gains.pop()
+    if "a0" not in odd_fit:
+        raise MatchError("the odd path was not fitted with the bank's bit model")
+    return {code: mismatch_pct((odd_fit["a0"] + float(np.dot(odd_fit["w"], bits_of(code)))) / odd_fit["b"],
+                               gain_even) for code in range(CODES)}
 
 
 def best_code(mismatches):
@@ -442,27 +501,27 @@ def span_and_steps(mismatches):
     return mismatches[0], mismatches[CODES - 1], max(steps), min(steps)
 
 
-def simulate(name, text, folder, homotopy_ok=False):
-    """Run one deck; the log's text, or an error for any ngspice failure.
+def simulate(name, text, folder, deck=None):
+    """Run one deck in its own folder; the log's text, or an error for any ngspice failure.
 
-    homotopy_ok accepts an operating point that gmin or source stepping reached after the dynamic gmin
-    stepping gave up: only the frame deck asks for it, and the phases it finds are checked again in
-    every deck that uses them.
+    text is the deck itself, or with deck the schedule that deck includes.
     """
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
+    run = folder / name
+    prepare_folder(run)
+    if deck is None:
+        deck = run / f"{name}.sp"
+        deck.write_text(text)
+    else:
+        (run / "schedule.sp").write_text(text)
+    log = run / f"{name}.log"
     print(f"match: running {name}", file=sys.stderr, flush=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
-        raise MatchError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
-    checked = text
-    if homotopy_ok and re.search(r"gmin stepping completed|source stepping completed", text):
-        checked = re.sub(r"Warning: Dynamic gmin stepping failed", "", text)
-    for pattern in ("Error", "Timestep too small", "failed"):
-        if re.search(rf"\b{pattern}", checked):
+        raise MatchError(f"ngspice failed on {deck} in {run} (exit {done.returncode}); see {log}")
+    for pattern in ("Error", "Timestep too small", "failed", "stepping"):
+        if re.search(rf"\b{pattern}", text):
             raise MatchError(f"{log} reports '{pattern}'")
     return text
 
@@ -472,28 +531,38 @@ FRAME = re.compile(r"^\s*(frame\w+_\d+)\s*=\s*(\S+)")
 
 def frame_of(conditions, trim_conditions):
     """The clk edge that starts E+ after reset, from a short run of the phase generator."""
-    text = simulate("frame", frame_text(conditions["header"], conditions["netlist"], trim_conditions),
-                    conditions["folder"], homotopy_ok=True)
+    frames = conditions.setdefault("frames", {})
+    if trim_conditions in frames:
+        return frames[trim_conditions]
+    text = simulate("frame_trim" if trim_conditions else "frame",
+                    frame_text(conditions["header"], conditions["netlist"], trim_conditions), conditions["folder"])
     values = {}
     for line in text.splitlines():
         found = FRAME.match(line)
         if found:
             values[found.group(1)] = float(found.group(2))
-    return first_edge(values, 1.8 if trim_conditions else conditions["vdd"])
+    frames[trim_conditions] = first_edge(values, 1.8 if trim_conditions else conditions["vdd"])
+    return frames[trim_conditions]
 
 
 def run_deck(name, visits, conditions, trim_conditions, bits=False):
-    """Write, run and read one deck; any ngspice failure is an error."""
+    """Write the schedule of one condition, run benches/match.sp on it and fit both paths."""
     first = frame_of(conditions, trim_conditions)
-    text = simulate(name, deck_text(visits, conditions["header"], conditions["netlist"], conditions["root"],
-                                    trim_conditions, first), conditions["folder"])
+    run = conditions["folder"] / name
+    prepare_folder(run)
+    (run / "conditions.sp").write_text(conditions_text(conditions["header"], conditions["netlist"],
+                                                       conditions["root"], trim_conditions))
+    text = simulate(name, schedule_text(visits, first), conditions["folder"],
+                    deck=Path(conditions["root"]) / "benches" / "match.sp")
     values = read_measures(text)
     vdd = 1.8 if trim_conditions else conditions["vdd"]
     check_phases(visits, values, vdd)
     even, odd, fits = path_gains(visits, values, bits)
     for path in ("even", "odd"):
-        if fits[path]["rms"] * 1e6 > FIT_LIMIT_UV:
-            raise MatchError(f"{name}: {path} path fit leaves {fits[path]['rms'] * 1e6:.1f} uV rms")
+        if fits[path]["first_rms"] * 1e6 > FIT_LIMIT_UV:
+            raise MatchError(f"{name}: {path} path fit leaves {fits[path]['first_rms'] * 1e6:.1f} uV rms")
+        if fits[path]["rms"] * 1e6 > REFINED_LIMIT_UV:
+            raise MatchError(f"{name}: {path} path code visits leave {fits[path]['rms'] * 1e6:.1f} uV rms")
     return even, odd, fits
 
 
@@ -502,6 +571,14 @@ def prepare_folder(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
                                        "set norefvalue\nset numdgt=10\n")
+
+
+def required(name):
+    """An environment variable that signoff sets for every run."""
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MatchError(f"{name} is not set: run through signoff")
+    return value
 
 
 def environment():
@@ -515,63 +592,83 @@ def environment():
     prepare_folder(folder)
     seed = os.environ.get("SIGNOFF_SEED", "").strip()
     return {"header": header, "netlist": netlist, "folder": folder, "root": str(Path.cwd()),
-            "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")), "seeded": bool(seed)}
+            "vdd": float(required("SIGNOFF_VDD")), "temp": float(required("SIGNOFF_TEMP")),
+            "seeded": bool(seed), "frames": {}}
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def at_trim_conditions(conditions):
+    """The corner's own supply and temperature are the trim conditions (27 C, 1.8 V)."""
+    return abs(conditions["vdd"] - 1.8) < 1e-9 and abs(conditions["temp"] - 27.0) < 1e-9
+
+
+def drift_max(searched, corner):
+    """Largest |mismatch at the corner - mismatch at 27 C and 1.8 V| over the codes measured in both."""
+    common = sorted(set(searched) & set(corner))
+    if not common:
+        raise MatchError("no code was measured both at the trim conditions and at the corner")
+    return max(abs(corner[code] - searched[code]) for code in common)
+
+
 def main():
     conditions = environment()
+    same = at_trim_conditions(conditions)
 
-    # search at 27 C and 1.8 V on this die
-    if conditions["seeded"]:
-        even, odd, _ = run_deck("search_ends", plan([0, CODES - 1]), conditions, True)
-        searched = mismatches(even, odd)
-        guess = interpolated_code(searched[0], searched[CODES - 1])
-        near = [code for code in (guess - 1, guess, guess + 1) if 0 <= code < CODES]
-        even, odd, _ = run_deck("search_near", plan(near), conditions, True)
-        searched.update(mismatches(even, odd))
-    else:
-        even, odd, fits = run_deck("search_all", plan(list(range(CODES)), per_code=1), conditions, True, bits=True)
-        searched = mismatches(even, odd)
-        raw = mismatches(even, fits["odd"]["raw"])
-        low, high, step_max, step_min = span_and_steps(searched)
-        raw_low, raw_high, raw_max, raw_min = span_and_steps(raw)
-        gain_even = even[0]
-        weights = [100.0 * w / fits["odd"]["b"] / gain_even for w in fits["odd"]["w"]]
-        residual = max(abs(raw[code] - searched[code]) for code in searched)
+    # search at 27 C and 1.8 V on this die: the bank's bit model from every code on the nominal
+    # circuit, from both ends and the codes about the centre on a seeded die
+    codes = list(range(CODES)) if not conditions["seeded"] else SEEDED_SEARCH
+    even, odd, fits = run_deck("search", plan(codes, per_code=1), conditions, True, bits=True)
+    searched = bank_mismatches(even, fits["odd"])
     chosen = best_code(searched)
 
-    # held code and default code at the corner's own supply and temperature
-    held = [chosen, DEFAULT_CODE] if chosen != DEFAULT_CODE else [chosen]
-    even, odd, fits = run_deck("corner_held", plan(held), conditions, False)
-    corner = mismatches(even, odd)
+    # the held code and the default code at the corner's own supply and temperature; on the nominal
+    # circuit all 32 codes there, which give the span and the steps
+    if same:
+        corner = searched
+    elif conditions["seeded"]:
+        held = [chosen, DEFAULT_CODE] if chosen != DEFAULT_CODE else [DEFAULT_CODE, DEFAULT_CODE - 1]
+        even, odd, fits = run_deck("corner_held", plan(held, per_code=4), conditions, False)
+        corner = mismatches(even, odd)
+    else:
+        even, odd, fits = run_deck("corner_all", plan(list(range(CODES)), per_code=1), conditions, False,
+                                   bits=True)
+        corner = bank_mismatches(even, fits["odd"])
     figure("mis_after_pct", abs(corner[chosen]))
     figure("mis_before_pct", abs(corner[DEFAULT_CODE]))
+    figure("drift_max_pct", drift_max(searched, corner))
     if not conditions["seeded"]:
+        low, high, step_max, step_min = span_and_steps(corner)
+        raw = mismatches(even, fits["odd"]["raw"])
+        raw_low, raw_high, raw_max, raw_min = span_and_steps(raw)
+        gain_even = even[0]
         figure("span_lo_pct", low)
         figure("span_hi_pct", high)
         figure("step_max_pct", step_max)
         figure("step_min_pct", step_min)
-        for bit, weight in enumerate(weights):
-            figure(f"weight_b{bit}_pct", weight)
-        figure("bank_fit_residual_max_pct", residual)
+        figure("step_mean_pct", (high - low) / (CODES - 1))
+        figure("centre_code", (CODES - 1) * -low / (high - low))
+        for bit, weight in enumerate(fits["odd"]["w"]):
+            figure(f"weight_b{bit}_pct", 100.0 * weight / fits["odd"]["b"] / gain_even)
+        figure("bank_fit_residual_max_pct", max(abs(raw[code] - corner[code]) for code in corner))
         figure("span_lo_raw_pct", raw_low)
         figure("span_hi_raw_pct", raw_high)
         figure("step_max_raw_pct", raw_max)
         figure("step_min_raw_pct", raw_min)
     else:
-        for code in sorted(searched):
+        for code in SEEDED_SEARCH:
             figure(f"search_code{code}_pct", searched[code])
     figure("trim_code", chosen)
     for path in ("even", "odd"):
         figure(f"xcoef_{path}_plus", fits[path]["k"]["+"])
         figure(f"xcoef_{path}_minus", fits[path]["k"]["-"])
         figure(f"carry_{path}", fits[path]["m"])
-        figure(f"fit_rms_{path}_uv", fits[path]["rms"] * 1e6)
-    figure("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+        figure(f"fit_rms_{path}_uv", fits[path]["first_rms"] * 1e6)
+        figure(f"code_rms_{path}_uv", fits[path]["rms"] * 1e6)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("ngspice_cpu_s", usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":

@@ -120,13 +120,17 @@ def test_best_code_picks_least_magnitude_in_both_orders():
         match.best_code({})
 
 
-def test_interpolated_code():
-    print("straight line through codes 0 and 31")
-    assert match.interpolated_code(-1.0, 2.1) == 10
-    assert match.interpolated_code(-3.1, 0.0) == 31
-    assert match.interpolated_code(0.5, 3.6) == 0
+def test_bank_mismatches_extend_the_bit_model_to_every_code():
+    print("a0 = 0.985, w = 0.001 x 2^i against an even gain of 1: code c reads (c - 15) x 0.1%")
+    fit = {"a0": 0.985, "w": [0.001 * 2 ** bit for bit in range(5)], "b": 1.0}
+    found = match.bank_mismatches({3: 1.0, 20: 1.0}, fit)
+    assert sorted(found) == list(range(32))
+    for code in (0, 15, 16, 31):
+        assert found[code] == pytest.approx((code - 15) * 0.1, abs=1e-9)
     with pytest.raises(match.MatchError):
-        match.interpolated_code(1.5, -1.5)
+        match.bank_mismatches({3: 1.0, 20: 1.001}, fit)
+    with pytest.raises(match.MatchError):
+        match.bank_mismatches({3: 1.0}, {"b": 1.0, "a": {3: 1.0}})
 
 
 def test_span_and_steps():
@@ -171,6 +175,25 @@ def test_phase_check_rejects_a_wrong_phase():
     with pytest.raises(match.MatchError):
         match.check_phases(visits, values, 1.8)
     del values[("main", 2)]
+    with pytest.raises(match.MatchError):
+        match.check_phases(visits, values, 1.8)
+
+
+def test_dac_gate_check_catches_a_gate_of_the_wrong_phase():
+    print("the quantizer's DAC gates must hold each visit's level at the middle of its phase")
+    visits = match.plan([3])
+    values = {}
+    for visit in visits:
+        values[("main", visit.phase)] = 1.8
+        values[("signed", visit.phase)] = 1.8
+        values[("up", visit.phase)] = 1.8 if visit.v > 0 else 0.0
+        values[("down", visit.phase)] = 1.8 if visit.v < 0 else 0.0
+    match.check_phases(visits, values, 1.8)
+    plus = next(visit for visit in visits if visit.v > 0)
+    values[("up", plus.phase)], values[("down", plus.phase)] = 0.0, 1.8
+    with pytest.raises(match.MatchError, match="wants DAC level 1"):
+        match.check_phases(visits, values, 1.8)
+    values[("up", plus.phase)], values[("down", plus.phase)] = 0.0, 0.0
     with pytest.raises(match.MatchError):
         match.check_phases(visits, values, 1.8)
 
@@ -297,14 +320,42 @@ def echo_deck(*lines):
     return f"* homotopy messages\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n{body}\n.endc\n.end\n"
 
 
-def test_frame_deck_may_take_a_completed_gmin_fallback(tmp_path):
+def test_every_deck_refuses_a_homotopy_fallback(tmp_path):
+    print("decks start from a reset with uic: a completed or failed gmin fallback stops the bench")
     text = echo_deck("Warning: Dynamic gmin stepping failed", "Note: True gmin stepping completed")
     with pytest.raises(match.MatchError):
         match.simulate("strict", text, tmp_path)
-    match.simulate("frame", text, tmp_path, homotopy_ok=True)
-
-
-def test_unfinished_gmin_fallback_fails_everywhere(tmp_path):
     text = echo_deck("Warning: Dynamic gmin stepping failed", "Warning: source stepping failed")
     with pytest.raises(match.MatchError):
-        match.simulate("frame", text, tmp_path, homotopy_ok=True)
+        match.simulate("frame", text, tmp_path)
+
+
+def test_clean_deck_passes(tmp_path):
+    print("a deck with no warning gives its log")
+    assert "all clear" in match.simulate("clean", echo_deck("all clear"), tmp_path)
+
+
+def test_code_visits_give_a_known_step_within_a_thousandth_of_a_percent():
+    print("a 0.1% step under DAC-only visits that misfit by 40 uV, code visits at 0.75 uV rms (tt deck)")
+    weights = [0.001 * 2 ** bit for bit in range(5)]
+    visits, values = sweep_values(weights, noise=0.75e-6)
+    odd = [visit for visit in visits if visit.path == "odd"]
+    for index, visit in enumerate(odd[:2 + len(match.MEMORY_SEGMENT)]):
+        values[("state", visit.phase)] += 40e-6 * (-1) ** index * visit.v
+    even, _, fits = match.path_gains(visits, values, bits=True)
+    found = match.bank_mismatches(even, fits["odd"])
+    low, high, largest, smallest = match.span_and_steps(found)
+    print(f"steps {smallest:.5f} to {largest:.5f}%, code visits {fits['odd']['rms'] * 1e6:.2f} uV rms")
+    assert largest == pytest.approx(0.1, abs=0.001)
+    assert smallest == pytest.approx(0.1, abs=0.001)
+    assert fits["odd"]["rms"] < 5e-6 < fits["odd"]["first_rms"]
+
+
+def test_refined_fit_needs_enough_code_visits():
+    print("two code visits a path cannot refine two gains and the offsets")
+    states = [0.0] * 14
+    inputs = [0.0] * 12 + [1.0, -1.0]
+    levels = [0.0] * 12 + [1.0, -1.0]
+    stage = {"b": 0.2, "k": {"+": 1.0, "-": 1.0}, "m": 0.0, "rms": 1e-6}
+    with pytest.raises(match.MatchError):
+        match.refine_path(stage, states, states, inputs, levels, ["+", "-"] * 7, [0] * 12 + [5, 6])

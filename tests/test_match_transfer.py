@@ -3,6 +3,7 @@
 import os
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -38,20 +39,22 @@ def conditions(folder, dac_scale):
     text = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
     # unit edge bias 0.15 um: scale one side of the 1.7 um units so that the area scales exactly
     side = (1.7 + 0.15) * dac_scale - 0.15
-    text, count = re.subn(r"^(xdac_odd_[pn] .* w=1\.7) l=1\.7 ", rf"\1 l={side:.7f} ", text, flags=re.M)
-    assert count == 2
+    text, count = re.subn(r"^(xdac_odd_[pn]_\d+ .* w=1\.7) l=1\.7\b", rf"\1 l={side:.7f}", text, flags=re.M)
+    assert count == 60
     netlist.write_text(text)
     return {"header": str(header), "netlist": str(netlist), "folder": folder, "root": str(ROOT),
-            "vdd": 1.8, "seeded": False}
+            "vdd": 1.8, "temp": 27.0, "seeded": False}
 
 
 def test_a_tenth_percent_reads_as_a_tenth_percent(tmp_path):
-    print("odd DAC capacitors 0.1% smaller raise G_odd/G_even by 0.1%")
-    visits = match.plan([16])
-    even, odd, _ = match.run_deck("base", visits, conditions(tmp_path / "base", 1.0), True)
-    base = match.mismatch_pct(odd[16], even[16])
-    print(f"base mismatch {base:.5f}%")
-    even, odd, _ = match.run_deck("scaled", visits, conditions(tmp_path / "scaled", 1 / 1.001), True)
-    scaled = match.mismatch_pct(odd[16], even[16])
-    print(f"scaled mismatch {scaled:.5f}%")
+    print("odd DAC capacitors 0.1% smaller raise G_odd/G_even by 0.1% (two decks, run side by side)")
+    visits = match.plan([15, 16], per_code=4)
+
+    def mismatch(name, scale):
+        even, odd, _ = match.run_deck(name, visits, conditions(tmp_path / name, scale), True)
+        return match.mismatch_pct(odd[16], even[16])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        base, scaled = pool.map(mismatch, ("base", "scaled"), (1.0, 1 / 1.001))
+    print(f"base mismatch {base:.5f}%, scaled {scaled:.5f}%")
     assert scaled - base == pytest.approx(0.1, abs=0.005)
