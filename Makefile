@@ -40,14 +40,16 @@ test: venv layout
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  begin=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "== $$config: $$(( $$(date +%s) - begin )) s wall"; \
+	  /usr/bin/time -f "== $$config: %e s wall, %U s user and %S s system CPU" -o build/time.log \
+	    signoff run $$config || status=1; \
+	  cat build/time.log; \
 	done; \
-	echo "== block benches without locked rows"; \
-	$(MAKE) --no-print-directory blocks || status=1; \
+	echo "== block benches without locked rows, beside the unit tests"; \
+	$(MAKE) --no-print-directory blocks > build/blocks.log 2>&1 & blocks=$$!; \
 	echo "== unit tests"; \
 	$(BIN)/python -m pytest -q tests || status=1; \
+	wait $$blocks || status=1; \
+	echo "== block benches"; cat build/blocks.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CI time: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; \
 	times | tail -n 1 | awk '{print "== CI CPU time (user, system of all children): " $$1 ", " $$2}'; \
@@ -88,6 +90,7 @@ crossed: venv layout
 	    grep -E "^$$bench $$corner:" build/crossed-$$bench-$$corner.log; \
 	  done; \
 	done
+	$(BIN)/python -m rione.crossed build docs/crossed-figures.md
 
 # Whole modulator at typical and its spectrum
 demo: venv layout

@@ -92,9 +92,9 @@ xload_n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .include schedule.sp
 
-* a step is 1e-3 of G: Newton tolerances tight; truncation error held near the default
-* (trtol x reltol = 5e-4), and steps may grow to 1 ns between edges
-.options reltol=1e-5 vntol=1e-7 trtol=50
+* a step is 1e-3 of G: Newton tolerances tight; truncation error at trtol x reltol = 2e-3, which
+* moved no code by more than 0.001% against 5e-4; KLU solves the same matrices faster
+.options reltol=1e-5 vntol=1e-7 trtol=200 klu
 .save v(x1p) v(x1n) v(inp) v(inn) v(e) v(o) v(ep) v(em) v(op) v(om) v(ue) v(de) v(uo) v(do)
 
 .end

@@ -37,6 +37,8 @@ Cdp dp 0 20f
 Cdn dn 0 20f
 
 .save v(vdd) v(refp_source) v(refn_source) v(cm_source) v(clk) v(dp) v(dn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vcm)
+* KLU: the same solution as Sparse, 1.7 times faster on this circuit
+.options klu
 .tran 0.1n 7.03u 2u 0.2n uic
 
 .control

@@ -28,44 +28,44 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        cells/res2.spice)
      - match bench prints the -x(n) coefficient of each path on + and - visits
        (xcoef_*_plus, xcoef_*_minus); mod notch
-     - STATE_R1
+     - the -x(n) coefficients of each path agree on + and - visits within 0.0004 at tt on the extracted first resonator (match bench, sample 2: even 1.00516 and 1.00474, odd 1.00509 and 1.0054); notch: README table
    * - R2
      - Trim on the DAC capacitor runs backwards: trim_low, trim_high and trim_monotonic fail
      - high
      - bank on the odd path's input capacitor (cells/trimbank.spice)
      - trim_low, trim_high, trim_monotonic
-     - STATE_R2
+     - the odd gain rises with the code: -1.539% at code 0 to +1.419% at code 31 at tt (extracted, sample 2); trim rows: README table
    * - R3
      - A DAC-side bank leaves a loop-gain difference and uneven steps (0.094-0.100%)
      - medium
      - input-side bank, linear in the code
      - trim_step; the model's image rows (model not built)
-     - STATE_R3
+     - weights of the bank 0.0995, 0.1995, 0.3975, 0.7946, 1.5890% at tt (schematic, nominal, 32-code deck); trim_step: README table; model rows open
    * - R4
      - The path register races the shared comparators at ff_cold with 0.4 V of overdrive
      - high
      - falling-edge register loaded only in the phase after its own strobe (cells/quant.spice)
      - quant bench at ff_cold (make blocks); mod at ff_cold
-     - STATE_R4
+     - quant bench at ff_cold: hold margin 175 ps, no wrong level (schematic, make blocks of the first landing); 173 ps at ff, -20 C, 1.89 V with high passives (docs/crossed.md)
    * - R5
      - Trim span and step leave no window (31 x 0.1% against a 3.0% span)
      - high
      - step near 0.099%, centre at 15.5 units by construction; see R15 and R21
      - trim rows, schematic and extracted; bank_step on the drawn bank
-     - STATE_R5
+     - step and centre by unit counts; the span misses 1.5% on the extracted first resonator (trim_high pending, signoff/pending)
    * - R6
      - The after-trim budget had no margin (half step 0.049% + drift 0.05%)
      - medium
      - drift budget 0.04%
      - match_after over 8 seeds at 4 corners; drift_max_pct printed on each die
-     - STATE_R6
+     - drift budget not met at ss_cold on some dies (docs/attempts/match-drift-ss-cold.md); match_after pending
    * - R7
      - Phase margin read about a false operating point of the SC CMFB
      - high
      - stab bench checks the operating point and the log and withholds the figure otherwise; on the
        extracted OTA1 the saturation check reads bias replicas of its signal-path devices
      - stab bench; tests/test_phase_margin.py
-     - STATE_R7
+     - the margin is withheld when the check fails; on the extracted OTA1 the replicas read 107.6 mV of margin at tt and pm1 76.9, 68.0, 77.0, 76.1 deg at tt, ss_cold, ss_hot, ff_cold (`signoff run signoff/rione.toml`, stab, extracted OTA1)
    * - R8
      - The model trimmed on parameters of no real die
      - high
@@ -77,33 +77,33 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - phases run during reset; startup bench starts from each rail with uic at full supply
      - startup rows; mod and match decks start from reset with uic
-     - STATE_R9
+     - startup bench from both rails at full supply with uic; cmfb_ota1 at ss_cold pending (docs/attempts/cmfb-ota1-ss-cold.md)
    * - R10
      - CI time and the match resolution were unbudgeted (default reltol gives about a step of error)
      - medium
      - one transient per condition with the code stepped by sources, reltol 1e-5
      - CI time printed by make test; tests/test_match_transfer.py (a 0.1% capacitor change reads
        0.1% +- 0.005%)
-     - STATE_R10
+     - tests/test_match_transfer.py reads 0.10004% for a 0.1% change with the refined fit (tt, schematic, scratch run); CI time: README
    * - R11
      - The bootstrapped switch broke the voltage rule (gate at 3.04 V)
      - high
      - rule is Vgs, Vgd, Vds <= 2.08 V; Vgb above it only while the channel is on
      - bootsw bench at ff_cold (make blocks)
-     - STATE_R11
+     - bootsw worst Vgs 2.00 V at ff_cold (make blocks of the first landing) and 2.005 V at ff, -20 C, 1.89 V with high passives (docs/crossed.md), against 2.08 V
    * - R12
      - Non-overlap window too narrow: delays spread 2.5-3x from ff_cold to ss_hot
      - high
      - gaps 0.5-1.5 ns at every corner
      - clkgen bench at ff_cold and ss_hot (make blocks)
-     - STATE_R12
+     - clkgen gaps 0.75 to 1.11 ns and skew 0.1 ps or less at the six crossings (docs/crossed.md); at ff_cold and ss_hot: make blocks output of CI
    * - R13
      - Path mismatch drifts with corner on some dies: code 16 read 0.095% at 27 C and 1.135% at
        ss_cold on one die
      - high
-     - STATE_FIX_R13
+     - found so far: the bank resets and idle far plates as transmission gates took the bank out of the drift (1.1% to 0.1%); the rest is a gain of the - visits that differs from the + visits at ss_cold, not yet traced to its device
      - match bench prints drift_max_pct on each die; match_after at every corner
-     - STATE_R13
+     - open: drift up to 0.105% at ss_cold on sample 4 (schematic), three attempts in docs/attempts/match-drift-ss-cold.md; match_after pending
    * - R14
      - The match bench gave no value on 11 of 32 seeded runs (gmin fallback at ss_hot, DAC gates
        inside the non-overlap gap at ss_cold)
@@ -112,7 +112,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        by each path's own phase through a break-before-make decode (benches/match.sp); the bench is
        a plain deck that includes the schedule that rione/match.py writes
      - every figure at every corner and seed; tests/test_match.py (homotopy refusal, DAC gate check)
-     - STATE_R14
+     - every seeded run at tt gave every figure (extracted); the other corners: README table of the CI run
    * - R15
      - The trim step sits on its limit (fitted 0.1009-0.1020%); span_lo -1.463% at ss_cold; the
        bench's scatter on one step about 0.002%
@@ -121,7 +121,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        its attenuation is set by a whole idle unit; the match fit is refined on the code visits
        alone, where the residual is about 1 uV
      - trim rows; bank_step on the drawn bank; tests/test_match.py (a known 0.1% step within 0.001%)
-     - STATE_R15
+     - bank_step 0.0997-0.0999% at every corner on the extracted bank (signoff/trimbank.toml); code visits leave 1 to 4 uV, and a known 0.1% step reads within 0.001% (tests/test_match.py); the span still misses, see R5
    * - R16
      - References came from ideal 0 ohm sources in four benches
      - medium
@@ -140,7 +140,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - leaner match decks (reset start of 9 clock periods, one search deck a seeded die); no row,
        corner or sample dropped
      - make test prints each configuration's wall time and the CPU time
-     - STATE_R18
+     - see the CI time in the README; the match decks run with KLU, trtol 200 and a four-visit memory segment (docs/notes/match-cpu-trtol.md), mod and startup with KLU
    * - R19
      - Trim rows were measured at 27 C and 1.8 V at every corner
      - high
@@ -153,7 +153,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - see R18; the model takes OTA figures from its own transfer decks (model not built)
      - make test prints the CPU time
-     - STATE_R18
+     - see the CI time in the README; the match decks run with KLU, trtol 200 and a four-visit memory segment (docs/notes/match-cpu-trtol.md), mod and startup with KLU
    * - R21
      - Step window and centre tolerance conflict; the centre leaned on a -0.034% parasitic (the odd
        banks held their half unit)
@@ -161,17 +161,17 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - the odd banks' half unit is idle, so the paths match at code 15.5 by unit counts; joint
        budget per corner in docs/design.md
      - trim rows; caps_centre on the drawn array
-     - STATE_R21
+     - centre 0.06% low at tt on the extracted first resonator (search deck of sample 2), so trim_high misses; the cause of that offset is not found yet
    * - R22
      - Circuit faults planted in drawn cells move no row
      - medium
      - the circuit fault is planted in ota2, which stays a schematic, and caught by pm_ota2
        (tests/faults/ota2_cascode_length.patch); the layout fault by LVS of the drawn array
      - [[fault]] entries of signoff/rione.toml and signoff/res1_caps.toml
-     - STATE_R22
+     - the ota2 fault is caught by pm_ota2 (the stab bench withholds the margin at tt) and the layout fault by LVS (faults check of signoff/res1_caps.toml)
    * - R23
      - Crossed corners kept as corners would run every locked row there
      - medium
      - crossings run once by make crossed (sweeps/crossed.toml), recorded in docs/crossed.md
      - docs/crossed.md
-     - STATE_R23
+     - six crossings run; one bench start failed (docs/crossed.md); no crossing kept as a row

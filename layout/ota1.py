@@ -1,7 +1,5 @@
 # First resonator OTA layout
 
-import os
-
 import klayout.db as db
 
 from layout import layers, mim, mos
@@ -206,23 +204,3 @@ def draw(layout):
             mos.rect(cell, layers.PIN["met3"], tx - half, centre.y - 0.3, tx + half, centre.y + 0.3)
         cell.shapes(layout.layer(*layers.LABEL["met3"])).insert(db.DText(net, db.DTrans(db.DVector(centre.x, centre.y))))
     return cell
-
-
-def main():
-    """Write build/gds/ota1.gds and docs/plots/layout_ota1.png."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/ota1.gds")
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.show_layout(layout, False)
-    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image("docs/plots/layout_ota1.png", 900, 900)
-
-
-if __name__ == "__main__":
-    main()

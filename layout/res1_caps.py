@@ -1,7 +1,5 @@
 # First resonator capacitor array
 
-import os
-
 import klayout.db as db
 
 from layout import layers, mim
@@ -344,30 +342,3 @@ def draw(layout):
     mim.via_stack(cell, db.DBox(left, RAIL_Y, left + 1.0, RAIL_Y + 1.0), "met1", "met4")
     pin(cell, "met4", db.DBox(left + 1.5, rail.bottom, left + 2.5, rail.top), "vss")
     return cell
-
-
-def picture(layout, cell, path):
-    """Write a small PNG of the cell with the kit's layer colours."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    index = view.create_layout(True)
-    view.cellview(index).layout().assign(layout)
-    view.cellview(index).cell_name = cell.name
-    props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    view.load_layer_props(props)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 900, 520)
-
-
-if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/res1_caps.gds")
-    os.makedirs("docs/plots", exist_ok=True)
-    picture(layout, top, "docs/plots/layout_res1_caps.png")
-    print(f"res1_caps: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

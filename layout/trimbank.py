@@ -1,7 +1,5 @@
 # Trim bank layout
 
-import os
-
 import klayout.db as db
 
 from layout import layers, mim, mos
@@ -572,30 +570,3 @@ def draw(layout):
     pin(cell, "met1", box(left, y0, left + 1.0, y0 + RAIL), "vss")
     pin(cell, "met1", box(left, y0 + RAIL_VDD, left + 1.0, y0 + RAIL_VDD + RAIL), "vdd")
     return cell
-
-
-def plot(layout, cell, path):
-    """Write a PNG of the cell with the kit's layer colours."""
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    index = view.show_layout(layout, False)
-    view.active_cellview().cell = cell
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 700, 900)
-    return index
-
-
-if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = draw(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/trimbank.gds")
-    print(f"trimbank: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
-    plot(layout, top, "docs/plots/layout_trimbank.png")

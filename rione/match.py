@@ -32,9 +32,9 @@ READ_BEFORE_EDGE = 0.2e-9
 WARM_VISITS = 2
 DRIFT_ORDER = 3
 DRIFT_VISITS = 30
-# DAC levels (even, odd) of a segment in which the two paths' states (within 0.2 V) differ, so that
-# the fit can tell a path's own previous state from the previous phase's output
-MEMORY_SEGMENT = [(1, 0), (0, 0), (0, -1), (1, 0), (-1, 0), (-1, 0), (0, 1), (1, -1), (0, 0), (-1, 1)]
+# DAC levels (even, odd) of a segment without input that sets b and separates the previous input
+# from the previous packet; its state swings stay within 0.2 V, where the transfer is linear
+MEMORY_SEGMENT = [(1, -1), (0, 0), (-1, 1), (0, 0)]
 INPUT_LEVEL = 1.0  # V differential, the DAC level
 BITS = 5
 FIT_LIMIT_UV = 200.0
@@ -617,9 +617,9 @@ def main():
     conditions = environment()
     same = at_trim_conditions(conditions)
 
-    # search at 27 C and 1.8 V on this die: the bank's bit model from every code on the nominal
-    # circuit, from both ends and the codes about the centre on a seeded die
-    codes = list(range(CODES)) if not conditions["seeded"] else SEEDED_SEARCH
+    # search at 27 C and 1.8 V on this die: the bank's bit model from both ends and the codes about
+    # the centre; at tt, where the search is also the corner, from every code of the nominal circuit
+    codes = list(range(CODES)) if not conditions["seeded"] and same else SEEDED_SEARCH
     even, odd, fits = run_deck("search", plan(codes, per_code=1), conditions, True, bits=True)
     searched = bank_mismatches(even, fits["odd"])
     chosen = best_code(searched)

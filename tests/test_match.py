@@ -336,19 +336,19 @@ def test_clean_deck_passes(tmp_path):
 
 
 def test_code_visits_give_a_known_step_within_a_thousandth_of_a_percent():
-    print("a 0.1% step under DAC-only visits that misfit by 40 uV, code visits at 0.75 uV rms (tt deck)")
+    print("a 0.1% step when the DAC-only visits read b 0.02% high, code visits at 0.75 uV rms (tt deck)")
     weights = [0.001 * 2 ** bit for bit in range(5)]
     visits, values = sweep_values(weights, noise=0.75e-6)
-    odd = [visit for visit in visits if visit.path == "odd"]
-    for index, visit in enumerate(odd[:2 + len(match.MEMORY_SEGMENT)]):
-        values[("state", visit.phase)] += 40e-6 * (-1) ** index * visit.v
+    for visit in visits:
+        if visit.u == 0 and visit.v != 0:
+            values[("state", visit.phase)] += 40e-6 * visit.v
     even, _, fits = match.path_gains(visits, values, bits=True)
     found = match.bank_mismatches(even, fits["odd"])
     low, high, largest, smallest = match.span_and_steps(found)
     print(f"steps {smallest:.5f} to {largest:.5f}%, code visits {fits['odd']['rms'] * 1e6:.2f} uV rms")
     assert largest == pytest.approx(0.1, abs=0.001)
     assert smallest == pytest.approx(0.1, abs=0.001)
-    assert fits["odd"]["rms"] < 5e-6 < fits["odd"]["first_rms"]
+    assert fits["odd"]["rms"] < 2e-6
 
 
 def test_refined_fit_needs_enough_code_visits():

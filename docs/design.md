@@ -94,27 +94,65 @@ One block a file under cells/. Leaf cells are listed in signoff/rione.toml; the 
   deb are complements for the PMOS switches to vrefp.
 - dp and dn: v = dp - dn, valid at each falling clk edge; they carry the decision of the last strobe.
 - trimbank: one bank for one side of one path. b0..b4 enable units of 1, 2, 4, 8, 16 Cu and bh a half
-  unit (the even path's banks hold 15.5 units, the built-in offset, with b0..b3 and bh high; the odd
-  path's banks hold their half unit too, a centring offset set from the schematic's match bench, so
-  that G_odd/G_even - 1 = (code - 15) x step less the parasitic offset); the bank's
-  node B meets the side's summing plate (sum) through the bridge capacitor, and rs resets B with the
-  summing-side switch. in is Cs_in's input-side plate.
+  unit (two units in series). The even path's banks hold 15.5 units, the built-in offset, with b0..b3
+  and bh high; the odd path's banks follow the trim pins with bh low, so the two paths match at code
+  15.5 by unit counts and G_odd/G_even - 1 = (code - 15.5) x step. The bank's node B meets the side's
+  summing plate (sum) through the bridge capacitor, one whole idle unit from B to vcm sets the bridge
+  attenuation, and rs resets B and the half unit's middle node through transmission gates. Enabled far
+  plates follow in (Cs_in's input-side plate) and idle ones sit at vcm, each through a transmission
+  gate sized to its plates.
 
 ## Conventions
 
 - Devices: sky130_fd_pr__nfet_01v8, pfet_01v8 and their lvt variants, with junction areas for
   0.29 um of diffusion each side: ad = as = 0.29*W, pd = ps = 2*(W + 0.29). Matched devices are
   separate instances (a copy made with m shares one mismatch draw).
-- Capacitors: sky130_fd_pr__cap_mim_m3_1 (about 2 fF/um^2, no perimeter or bottom-plate term in the
-  model), top plate first. The bottom plate faces the low-impedance side; its parasitic is an estimate
-  written beside it.
-- Estimated wire loads on long nets of the upper levels are plain capacitors named cw_*, so that
-  they can be dropped once a block is drawn and extracted.
+- Capacitors: sky130_fd_pr__cap_mim_m3_1 (about 2 fF/um^2 and 0.19 fF/um of perimeter in the model,
+  6.85 fF for the 1.7 um trim unit at tt), top plate first. Cs_in and Cs_dac are 30 separate trim
+  units each and Ci1 is 16 units of 5.435 um, so that every unit draws its own mismatch.
+- Estimated wire loads on long nets of the upper levels are plain capacitors named cw_*. The drawn
+  cells (ota1, res1_caps, trimbank) carry none: every bench simulates their extraction.
 - Switches: lvt NMOS where the node stays at the virtual ground or near vcm, lvt transmission gates
   wherever a node swings or a plate returns to vcm from above (an NMOS whose source sits at vcm has
   almost no overdrive at ss_cold), and bootstrapped switches for the input.
 - The whole modulator is about 850 MOSFETs, and ngspice runs its 7 us record in 12 to 15 minutes of one
   core: keep device counts small, and save only the nodes that a bench reads.
+- The match bench (benches/match.sp, driven by rione/match.py) runs both paths of the first resonator
+  in one transient from a reset with uic. A deck costs about 9 s of CPU a clock period at reltol 1e-5.
+
+## Drawn cells
+
+The first resonator's OTA, capacitor array and trim bank are drawn by layout/res1.py (`make layout`
+writes build/gds/; `make plots` redraws docs/plots/layout_*.png). Each has a configuration of kind
+analog (signoff/ota1.toml, res1_caps.toml, trimbank.toml) that judges DRC in KLayout and Magic, LVS
+and its row on the extraction; signoff/rione.toml names their layouts, so every bench of the
+modulator simulates their extracted netlists.
+
+| cell | matching | extracted row |
+|---|---|---|
+| ota1 | input pair common-centroid (ABBA twice) with dummies; tail and sinks interdigitated; cascodes in ABBA segments; CMFB switches and capacitors mirrored about the outputs | settle_extracted |
+| res1_caps | Cs_in and Cs_dac units of all four path sides interleaved in one common-centroid array with a ring of dummies; Ci1 and Cg the same way; one via3 at a corner of each trim unit, so a drawn unit carries 1.0-1.5% over the kit's model | caps_centre (the array's even/odd ratio, project row) and caps_ratio (printed) |
+| trimbank | units, bridge, half and idle units of one 1.7 um geometry, drawn once and used on both paths | bank_step |
+
+## Trim budget
+
+The span rows need 15.5 x step >= 1.5% + |centre| at every corner, and the largest step, scatter
+included, at most 0.1%. The bank bench (benches/bank.sp) measures the step against 30 kit-model units;
+in the loop the step is taken against the drawn Cs_in and the even path's gain (30 + 15.5/33.6
+units), so in-loop step = bank step x (30 model units / drawn Cs_in) x 30/30.46. With the drawn
+Cs_in 1.0-1.5% above the model, the bank step must lie between 0.0993% and 0.1000%, and the centre
+within +-0.005%.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| bank step, mean and largest (%) | 0.09963, 0.09972 | 0.09953, 0.09969 | 0.09952, 0.09967 | 0.09981, 0.09993 | extracted bank, `signoff run signoff/trimbank.toml` |
+| drawn Cs_in over 30 model units | +1.20% | +0.98% | +0.98% | +1.50% | extracted array, `signoff run signoff/res1_caps.toml` |
+| predicted in-loop step (%) | 0.09696 | 0.09708 | 0.09707 | 0.09684 | from the two rows above |
+| predicted 15.5 x step (%) | 1.503 | 1.505 | 1.505 | 1.501 | from the two rows above |
+
+The measured span, step and centre of the modulator's first resonator at each corner are the match
+bench's (README table, extracted). The margin left for the centre is a few thousandths of a percent,
+so any systematic even/odd offset shows directly in trim_low or trim_high.
 
 ## Known hazards
 

@@ -18,7 +18,8 @@ What the logs in build/signoff/rione/spec/match/ show:
 - ss_cold, seeds 3 and 6: the held code reads 0.28% at the corner, and code 16 reads 1.1% on some
   seeds against about 0.1% in the search at 27 C and 1.8 V on the same die.
 
-Not fixed yet. Next: start every deck from a transient reset instead of an operating point (as the
-mod bench does, with uic and rst), so that no deck depends on ngspice's homotopy; time the DAC gate
-sources from the phases rather than from the clk edge; then look at the ss_cold drift of code 16 with
-the two paths' trim banks side by side.
+Fix: every deck now starts from a reset of nine clock periods with uic (the startup bench shows
+OTA1's common mode settled within 0.3 us) and refuses any log that mentions gmin or source stepping;
+the DAC gates are opened by each path's own phase (match-bench-decode.md); the deck is a plain
+ngspice file, benches/match.sp, that includes the schedule rione/match.py writes. The drift of code
+16 at ss_cold is followed in docs/attempts/match-drift-ss-cold.md.

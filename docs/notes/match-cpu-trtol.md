@@ -13,3 +13,9 @@ timepoints to 8126 but raised the fit rms from 6 to 10.5 uV, so it was not taken
 With the shorter schedule (2 warm-up visits, a 4-visit DAC segment, one visit a code in the
 nominal sweep, two in every other deck) the 32-code deck took 222 s of analysis at tt and the
 R10 test (two one-code decks) 206 s in all, against 765 s and 354 s before.
+
+With the first resonator simulated from its extraction, a seeded search deck (57 clock periods)
+took 830 s under a full sign-off run, about 14.5 s a period. On that deck KLU gave exactly the
+same codes (to 1e-5%) in 573 s against 610 s or more with Sparse, and trtol = 200 moved codes 0 and
+31 by 0.0007% and 0.0008% and code 16 by 0.0001% in 544 s, with the code visits still at 1.5 and
+3.9 uV rms after the refined fit (match-refined-fit.md). The bench now runs with both.

@@ -1,0 +1,24 @@
+# Path mismatch drift at ss_cold: attempts
+
+match_after needs |G_odd/G_even - 1| <= 0.1% at every corner with the code chosen at 27 C and
+1.8 V on the same die and held; the plan allows 0.04% of drift between the two conditions. In the
+first landing, code 16 moved from about 0.1% to 1.1% at ss_cold on some dies.
+
+Each attempt below was run on the schematic with the seeded run of the match bench (sample 4 of
+`signoff sim signoff/rione.toml match --corner ss_cold --schematic --samples 4`), the corner deck
+repeated by hand with the change in a scratch copy of the first resonator. The code chosen at 27 C
+was 16 on each of samples 1 to 4, at -0.015% on sample 4.
+
+| attempt | change | code 16 at ss_cold, sample 4 | drift | kept |
+|---|---|---|---|---|
+| 1 | the bank's bridge and half-unit resets and its idle far-plate switches as transmission gates (docs/notes/trimbank-idle-plates-at-ss-cold.md); the bank's own bench then is monotonic at ss_cold | 0.090% | 0.105% | yes: it mends the bank |
+| 2 | the summing-side switches of each crossed Ci1 as transmission gates (lvt pmos, 12/0.35 um) | 0.169% | 0.184% | no |
+| 3 | the input-side plates' return switches to vcm at twice the width | 0.089% | 0.104% | no |
+
+The 1.1% of the first landing is gone (attempt 1 and the bench's reset start); 0.1% of drift is
+left on some dies. What the fits show at ss_cold: on the even path the visits of the - sign that
+carry an input leave +270 to +310 uV of residual, and its - visits without input -40 to -160 uV,
+while the + visits stay within +-70 uV; at tt every visit leaves about 1 uV. The phase edges of e,
+ep and em (and o, op, om) were within 20 ps of each other in the same deck, so the phases are not
+the cause. Not yet examined: the right-side Ci1 switches at the OTA outputs and the OTA's own gain
+at ss_cold with the common mode of the - visits. The row stays pending with its best figure.
