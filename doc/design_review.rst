@@ -34,7 +34,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - bank on the odd path's input capacitor (cells/trimbank.spice)
      - trim_low, trim_high, trim_monotonic
-     - the odd gain rises with the code: -1.539% at code 0 to +1.419% at code 31 at tt (extracted, sample 2); trim rows: README table
+     - the odd gain rises with the code: -1.460% at code 0 to +1.519% at code 31 at tt on the nominal extracted first resonator (CI run); trim rows: README table
    * - R3
      - A DAC-side bank leaves a loop-gain difference and uneven steps (0.094-0.100%)
      - medium
@@ -52,13 +52,13 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - step near 0.099%, centre at 15.5 units by construction; see R15 and R21
      - trim rows, schematic and extracted; bank_step on the drawn bank
-     - step and centre by unit counts; the span misses 1.5% on the extracted first resonator (trim_high pending, signoff/pending)
+     - step and centre by unit counts; on the extracted first resonator trim_high is met and trim_low missed at every corner (-1.387 to -1.478%), pending
    * - R6
      - The after-trim budget had no margin (half step 0.049% + drift 0.05%)
      - medium
      - drift budget 0.04%
      - match_after over 8 seeds at 4 corners; drift_max_pct printed on each die
-     - drift budget not met at ss_cold on some dies (docs/attempts/match-drift-ss-cold.md); match_after pending
+     - drift within 0.020% at ss_hot and ff_cold over 8 seeds, 0.124% on the nominal circuit at ss_cold (CI run, extracted); match_after pending
    * - R7
      - Phase margin read about a false operating point of the SC CMFB
      - high
@@ -103,7 +103,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - found so far: the bank resets and idle far plates as transmission gates took the bank out of the drift (1.1% to 0.1%); the rest is a gain of the - visits that differs from the + visits at ss_cold, not yet traced to its device
      - match bench prints drift_max_pct on each die; match_after at every corner
-     - open: drift up to 0.105% at ss_cold on sample 4 (schematic), three attempts in docs/attempts/match-drift-ss-cold.md; match_after pending
+     - open: drift 0.124% at ss_cold on the nominal circuit (CI run, extracted), 0.105% on sample 4 (schematic); three attempts in docs/attempts/match-drift-ss-cold.md; match_after pending
    * - R14
      - The match bench gave no value on 11 of 32 seeded runs (gmin fallback at ss_hot, DAC gates
        inside the non-overlap gap at ss_cold)
@@ -112,7 +112,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        by each path's own phase through a break-before-make decode (benches/match.sp); the bench is
        a plain deck that includes the schedule that rione/match.py writes
      - every figure at every corner and seed; tests/test_match.py (homotopy refusal, DAC gate check)
-     - every seeded run at tt gave every figure (extracted); the other corners: README table of the CI run
+     - every run at tt, ss_hot and ff_cold and every nominal run gave every figure (CI run, extracted); at ss_cold the 8 seeded corner decks are refused by the fit's own check (32 to 113 uV rms against 20), which is the drift of R13, not a bench failure
    * - R15
      - The trim step sits on its limit (fitted 0.1009-0.1020%); span_lo -1.463% at ss_cold; the
        bench's scatter on one step about 0.002%
@@ -121,7 +121,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        its attenuation is set by a whole idle unit; the match fit is refined on the code visits
        alone, where the residual is about 1 uV
      - trim rows; bank_step on the drawn bank; tests/test_match.py (a known 0.1% step within 0.001%)
-     - bank_step 0.0997-0.0999% at every corner on the extracted bank (signoff/trimbank.toml); code visits leave 1 to 4 uV, and a known 0.1% step reads within 0.001% (tests/test_match.py); the span still misses, see R5
+     - bank_step 0.0997-0.0999% at every corner on the extracted bank (signoff/trimbank.toml); the seeded decks' code visits leave 1 to 5 uV, and a known 0.1% step reads within 0.001% (tests/test_match.py); on the nominal 32-code decks the odd path leaves 8 to 11 uV and trim_step reads 0.119 to 0.167%, pending
    * - R16
      - References came from ideal 0 ohm sources in four benches
      - medium
@@ -140,7 +140,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - leaner match decks (reset start of 9 clock periods, one search deck a seeded die); no row,
        corner or sample dropped
      - make test prints each configuration's wall time and the CPU time
-     - see the CI time in the README; the match decks run with KLU, trtol 200 and a four-visit memory segment (docs/notes/match-cpu-trtol.md), mod and startup with KLU
+     - not met: signoff/rione.toml took 4874 s wall and 33511 s CPU on 8 cores (CI run; README); the match decks run with KLU, trtol 200 and a four-visit memory segment (docs/notes/match-cpu-trtol.md), mod and startup with KLU
    * - R19
      - Trim rows were measured at 27 C and 1.8 V at every corner
      - high
@@ -153,7 +153,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - see R18; the model takes OTA figures from its own transfer decks (model not built)
      - make test prints the CPU time
-     - see the CI time in the README; the match decks run with KLU, trtol 200 and a four-visit memory segment (docs/notes/match-cpu-trtol.md), mod and startup with KLU
+     - not met: signoff/rione.toml took 4874 s wall and 33511 s CPU on 8 cores (CI run; README); the match decks run with KLU, trtol 200 and a four-visit memory segment (docs/notes/match-cpu-trtol.md), mod and startup with KLU
    * - R21
      - Step window and centre tolerance conflict; the centre leaned on a -0.034% parasitic (the odd
        banks held their half unit)
@@ -161,7 +161,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - the odd banks' half unit is idle, so the paths match at code 15.5 by unit counts; joint
        budget per corner in docs/design.md
      - trim rows; caps_centre on the drawn array
-     - centre 0.06% low at tt on the extracted first resonator (search deck of sample 2), so trim_high misses; the cause of that offset is not found yet
+     - centre at code 15.19 (tt) to 14.34 (ss_cold) on the nominal extracted first resonator (CI run), so trim_low misses; the cause of that offset is not found yet
    * - R22
      - Circuit faults planted in drawn cells move no row
      - medium

@@ -284,6 +284,16 @@ def bits_of(code):
     return [(int(code) >> bit) & 1 for bit in range(BITS)]
 
 
+def set_gain(row, sampled, group, bits):
+    """The input's columns of one visit: one gain a group, or the bank's offset and five bits."""
+    if bits:
+        row[("a0",)] = -sampled
+        for bit, on in enumerate(bits_of(group)):
+            row[("w", bit)] = -sampled * on
+    else:
+        row[("a", group)] = -sampled
+
+
 def fit_path(states, others, inputs, levels, signs, groups, bits=False):
     """Least-squares fit of one path's transfers.
 
@@ -322,12 +332,7 @@ def fit_path(states, others, inputs, levels, signs, groups, bits=False):
         for n in range(1, order + 1):
             row[("d", n)] = (j / (count - 1)) ** n
         if inputs[j] != 0:
-            if bits:
-                row[("a0",)] = -inputs[j]
-                for bit, on in enumerate(bits_of(groups[j])):
-                    row[("w", bit)] = -inputs[j] * on
-            else:
-                row[("a", groups[j])] = -inputs[j]
+            set_gain(row, inputs[j], groups[j], bits)
         rows.append([row[column] for column in columns])
     matrix = np.array(rows)
     target = states[1:]
@@ -387,12 +392,7 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
             known += -stage["k"][signs[j]] * states[j - 1] + stage["m"] * others[j]
         row["c" + signs[j]] = 1.0
         row["r"] = levels[j - 1]
-        if bits:
-            row[("a0",)] = -inputs[j]
-            for bit, on in enumerate(bits_of(groups[j])):
-                row[("w", bit)] = -inputs[j] * on
-        else:
-            row[("a", groups[j])] = -inputs[j]
+        set_gain(row, inputs[j], groups[j], bits)
         matrix.append([row[column] for column in columns])
         target.append(states[j] - known)
     matrix, target = np.array(matrix), np.array(target)

@@ -35,12 +35,53 @@ bank) and every other block's schematic, with junction areas and estimated wire 
 (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -20 C). Mismatch rows
 give the worst of 8 fixed seeds. Rows that are not met stand in signoff/pending with their reason.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|---|---|
+| pm_ota1 | stab.pm1_deg | >= 60 deg | 76.9 | 68.0 | 77.0 | 76.1 | met (extracted OTA1) |
+| pm_ota2 | stab.pm2_deg | >= 60 deg | 85.7 | 84.8 | 86.4 | 85.5 | met |
+| cmfb_ota1 | startup.cm1_err_mv | <= 25 mV | 21.2 | 27.5 | 18.8 | 23.3 | missed at ss_cold (pending) |
+| cmfb_ota2 | startup.cm2_err_mv | <= 25 mV | 13.8 | 21.5 | 17.1 | 17.2 | met |
+| settle | settle.ts_ns | <= 25 ns | 5.45 | 5.21 | 6.62 | 4.49 | met (extracted OTA1) |
+| notch | mod.notch_db | >= 10 dB at tt | 28.9 | | | | met |
+| tone | mod.tone_dbfs | -7 to -5 dBFS | -6.11 | -5.67 | -6.21 | -5.81 | met |
+| swing_res1 | mod.swing1_v | <= 0.5 V | 0.419 | 0.418 | 0.412 | 0.384 | met |
+| swing_res2 | mod.swing2_v | <= 0.5 V | 0.445 | 0.380 | 0.439 | 0.412 | met |
+| power | mod.power_mw | <= 9 mW at tt | 1.65 | | | | met |
+| match_after | match.mis_after_pct | <= 0.1%, 8 seeds | 0.047 | no value (8 of 8 corner decks refused) | 0.036 | 0.041 | pending at ss_cold |
+| match_before (printed) | match.mis_before_pct | printed | 0.220 | no value | 0.218 | 0.238 | printed |
+| drift (printed, no row) | match.drift_max_pct | budget 0.04% | 0 | 0.124 (nominal) | 0.008 | 0.020 | over budget at ss_cold |
+| trim_low | match.span_lo_pct | <= -1.5% | -1.460 | -1.387 | -1.469 | -1.478 | missed (pending) |
+| trim_high | match.span_hi_pct | >= 1.5% | 1.519 | 1.610 | 1.523 | 1.521 | met |
+| trim_step | match.step_max_pct | <= 0.1% | 0.131 | 0.124 | 0.119 | 0.167 | missed (pending) |
+| trim_monotonic | match.step_min_pct | >= 0% | 0.081 | 0.088 | 0.087 | 0.060 | met |
+| image_after, image_before, sndr, sndr_stretch | model.* | -58 dBc, 52 dB (55 stretch) | | | | | model not built |
+| agree | agree.delta_db | <= 1 dB at tt | | | | | model not built |
+
+Every figure comes from `signoff run signoff/rione.toml` in the clean-clone `.ci/run` of the code in
+this commit (the pending list, the documents and a refactor of rione/match.py that leaves its
+figures alone were committed after that run), with the first resonator's OTA, capacitor array and
+trim bank simulated from their extracted layout.
+The match figures are the worst of 8 seeds, except the trim rows and the ss_cold drift, which are
+the nominal circuit's. The planted circuit fault (the second OTA's cascodes at L = 3.5 um,
+tests/faults/ota2_cascode_length.patch) is caught by pm_ota2.
 
 The drawn cells' own configurations judge zero DRC errors (KLayout and Magic), an LVS match and their
 row on the extraction:
 
-DRAWN_TABLE
+| configuration | cell | DRC (KLayout, Magic) | LVS | row | tt | ss_cold | ss_hot | ff_cold | area |
+|---|---|---|---|---|---|---|---|---|---|
+| signoff/ota1.toml | ota1 | 0 errors | match | settle_extracted, <= 25 ns | 5.45 | 5.21 | 6.62 | 4.49 | 9217 um^2 |
+| signoff/res1_caps.toml | res1_caps | 0 errors | match | caps_centre (project row), within +-0.02% | -0.000002 | -0.000002 | -0.000002 | -0.000003 | 20383 um^2 |
+| signoff/trimbank.toml | trimbank | 0 errors | match | bank_step, <= 0.1% | 0.09972 | 0.09969 | 0.09967 | 0.09993 | 1819 um^2 |
+
+Each verdict is SIGNOFF PASS (the same CI run, extracted). The layout fault (the array's column
+order with one entry typed wrong, tests/faults/res1_caps_column_order.patch) is caught by LVS.
+
+![Spectrum of the 128-cycle record](docs/plots/spectrum_tt.png)
+
+The spectrum is the Hann-windowed record of the whole modulator at tt from the same run, with the
+first resonator extracted (`python -m rione.plots spectrum build/signoff/rione/spec/mod/tt
+docs/plots/spectrum_tt.png`).
 
 ![Layout of the first resonator's OTA](docs/plots/layout_ota1.png)
 
@@ -67,7 +108,11 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 build/venv, draws the layouts, runs `signoff run` on every configuration in signoff/ and prints each
 one's wall and CPU time, runs the benches that print figures without locked rows (`make blocks`:
 bootsw, clkgen and quant at their hardest corners) beside the unit tests, prints signoff/pending and
-the total wall and CPU time. CI_TIME
+the total wall and CPU time. On 8 cores the clean-clone `.ci/run` of this commit took CI_WALL, of which
+4874 s wall and 33511 s of CPU (user) for signoff/rione.toml alone: over the 60-minute limit and
+the 30-minute aim. The whole modulator (mod and startup, 4 corners) and the 36 match runs carry it;
+the match decks already run with KLU, a truncation tolerance checked against a known answer and a
+four-visit memory segment (docs/notes/match-cpu-trtol.md).
 
 The stretch row caps_ratio of signoff/res1_caps.toml is printed by no run: signoff measures a row
 only where its deck uses {vdd}, and the capacitor array has no supply. The same figure is judged by

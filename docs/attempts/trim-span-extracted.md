@@ -1,0 +1,20 @@
+# Trim span on the extracted first resonator: attempts
+
+trim_low and trim_high need the odd path's gain at codes 0 and 31 to reach -1.5% and +1.5% against
+the even path, at every corner, and bank_step needs the drawn bank's largest step to stay at most
+0.1% of 30 kit-model units. With the odd banks' half unit idle (the paths match at code 15.5 by unit
+counts), both hold only if 15.5 x (in-loop step) >= 1.5% + |centre| while the bank's own step stays
+under 0.1%.
+
+| attempt | change | bank step (drawn bank alone) | in the loop | kept |
+|---|---|---|---|---|
+| 1 | the bank's resets and idle switches as transmission gates and one whole idle unit on the bridge node (docs/notes/trimbank-bridge-attenuation.md) | 0.0990% mean at every corner, extracted | predicted 0.0955% against the drawn Cs_in, whose wiring adds 3.7% | yes |
+| 2 | one via3 at a corner of every trim unit and guarded top-plate trunks, so a drawn unit carries 1.0-1.5% over the model (docs/notes/layout-unit-excess-*.md); bridge collar to hold the step over corners | 0.0997-0.0999% (largest), every corner | predicted 0.0970%, span 1.501-1.505% | yes |
+| 3 | both, measured in the modulator's first resonator (match bench, extracted) | as above | nominal circuit, CI run: code 0 at -1.460% and code 31 at +1.519% at tt (-1.387 and +1.610% at ss_cold), centre at code 15.19 (14.34 at ss_cold); on seed 2 at tt -1.539 and +1.419%, centre at 16.1 | measured |
+
+What the third row shows: the loop's mean step is 0.0956% at tt, 1.4% below the prediction of the
+two cell benches, and an even/odd offset that neither cell shows alone (the array's own ratio is
+0.00000%, caps_centre) moves the centre by up to a step and changes with the die and the corner.
+With the bank's step held under 0.1% of 30 model units, 15.5 in-loop steps reach at most about 1.50%,
+so any centre offset leaves one of the two rows short: trim_low on the nominal circuit. It stays
+pending with its best figure until the offset's cause is found at the resonator level.
