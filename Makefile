@@ -52,7 +52,8 @@ test: venv layout
 	echo "== block benches"; cat build/blocks.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CI time: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; \
-	times | tail -n 1 | awk '{print "== CI CPU time (user, system of all children): " $$1 ", " $$2}'; \
+	times > build/times.log; \
+	tail -n 1 build/times.log | awk '{print "== CI CPU time (user, system of all children): " $$1 ", " $$2}'; \
 	exit $$status
 
 signoff: venv layout

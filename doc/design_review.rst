@@ -46,7 +46,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - falling-edge register loaded only in the phase after its own strobe (cells/quant.spice)
      - quant bench at ff_cold (make blocks); mod at ff_cold
-     - quant bench at ff_cold: hold margin 175 ps, no wrong level (schematic, make blocks of the first landing); 173 ps at ff, -20 C, 1.89 V with high passives (docs/crossed.md)
+     - quant bench: hold margin 174.9 ps at ff_cold and 223 ps at tt, setup margin 15.37 ns (make blocks in the CI run, schematic); 173 ps at ff, -20 C, 1.89 V with high passives (docs/crossed.md)
    * - R5
      - Trim span and step leave no window (31 x 0.1% against a 3.0% span)
      - high
@@ -84,19 +84,19 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - one transient per condition with the code stepped by sources, reltol 1e-5
      - CI time printed by make test; tests/test_match_transfer.py (a 0.1% capacitor change reads
        0.1% +- 0.005%)
-     - tests/test_match_transfer.py reads 0.10004% for a 0.1% change with the refined fit (tt, schematic, scratch run); CI time: README
+     - tests/test_match_transfer.py reads 0.10013% for a 0.1% change with the refined fit and the short memory segment (tt, schematic, scratch run; passed in the CI run); CI time: README
    * - R11
      - The bootstrapped switch broke the voltage rule (gate at 3.04 V)
      - high
      - rule is Vgs, Vgd, Vds <= 2.08 V; Vgb above it only while the channel is on
      - bootsw bench at ff_cold (make blocks)
-     - bootsw worst Vgs 2.00 V at ff_cold (make blocks of the first landing) and 2.005 V at ff, -20 C, 1.89 V with high passives (docs/crossed.md), against 2.08 V
+     - bootsw worst terminal voltages at ff_cold: Vgs 2.002 V, Vgd 1.969 V, Vds 1.960 V (make blocks in the CI run, schematic); Vgs 2.005 V at ff, -20 C, 1.89 V with high passives (docs/crossed.md); rule 2.08 V
    * - R12
      - Non-overlap window too narrow: delays spread 2.5-3x from ff_cold to ss_hot
      - high
      - gaps 0.5-1.5 ns at every corner
      - clkgen bench at ff_cold and ss_hot (make blocks)
-     - clkgen gaps 0.75 to 1.11 ns and skew 0.1 ps or less at the six crossings (docs/crossed.md); at ff_cold and ss_hot: make blocks output of CI
+     - clkgen gaps 0.653 ns at ff_cold and 1.275 ns at ss_hot, skew 0.1 ps or less (make blocks in the CI run, schematic); 0.75 to 1.11 ns at the six crossings (docs/crossed.md)
    * - R13
      - Path mismatch drifts with corner on some dies: code 16 read 0.095% at 27 C and 1.135% at
        ss_cold on one die
