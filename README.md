@@ -108,7 +108,7 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 build/venv, draws the layouts, runs `signoff run` on every configuration in signoff/ and prints each
 one's wall and CPU time, runs the benches that print figures without locked rows (`make blocks`:
 bootsw, clkgen and quant at their hardest corners) beside the unit tests, prints signoff/pending and
-the total wall and CPU time. On 8 cores the clean-clone `.ci/run` of this commit took 5534 s (make test 5488 s), of which
+the total wall and CPU time. On 8 cores the clean-clone `.ci/run` of this code took 5534 s (make test 5488 s), of which
 4874 s wall and 33511 s of CPU (user) for signoff/rione.toml alone: over the 60-minute limit and
 the 30-minute aim. The whole modulator (mod and startup, 4 corners) and the 36 match runs carry it;
 the match decks already run with KLU, a truncation tolerance checked against a known answer and a
