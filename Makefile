@@ -8,7 +8,9 @@ export PATH := $(BIN):$(PATH)
 export PIP_CACHE_DIR := $(abspath build/pip-cache)
 export MPLCONFIGDIR := $(abspath build/matplotlib)
 
-CONFIGS := signoff/ota1.toml signoff/res1_caps.toml signoff/trimbank.toml signoff/rione.toml
+# the drawn cells run beside the models configuration, whose benches take most of the time
+CELLS := signoff/ota1.toml signoff/res1_caps.toml signoff/trimbank.toml
+CONFIGS := $(CELLS) signoff/rione.toml
 DRAWN := ota1 res1_caps trimbank
 GDS := $(DRAWN:%=build/gds/%.gds)
 BENCH ?= mod
@@ -37,19 +39,28 @@ plots: venv
 
 # CI: every configuration whole, the project's own tests, the pending list, wall and CPU time
 test: venv layout
-	@start=$$(date +%s); status=0; \
-	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  /usr/bin/time -f "== $$config: %e s wall, %U s user and %S s system CPU" -o build/time.log \
-	    signoff run $$config || status=1; \
-	  cat build/time.log; \
+	@start=$$(date +%s); status=0; mkdir -p build; \
+	echo "== drawn cells, block benches and unit tests, beside signoff/rione.toml"; \
+	( for config in $(CELLS); do \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -f "== $$config: %e s wall, %U s user and %S s system CPU" -o build/time-$$name.log \
+	      signoff run $$config > build/test-$$name.log 2>&1; \
+	    echo $$? > build/status-$$name; \
+	  done ) & cells=$$!; \
+	( $(MAKE) --no-print-directory blocks > build/blocks.log 2>&1; echo $$? > build/status-blocks ) & blocks=$$!; \
+	( $(BIN)/python -m pytest -q tests > build/unit.log 2>&1; echo $$? > build/status-unit ) & unit=$$!; \
+	echo "== signoff run signoff/rione.toml"; \
+	/usr/bin/time -f "== signoff/rione.toml: %e s wall, %U s user and %S s system CPU" -o build/time-rione.log \
+	  signoff run signoff/rione.toml || status=1; \
+	wait $$cells $$blocks $$unit; \
+	for config in $(CELLS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test-$$name.log; \
+	  test "$$(cat build/status-$$name)" = 0 || status=1; \
 	done; \
-	echo "== block benches without locked rows, beside the unit tests"; \
-	$(MAKE) --no-print-directory blocks > build/blocks.log 2>&1 & blocks=$$!; \
-	echo "== unit tests"; \
-	$(BIN)/python -m pytest -q tests || status=1; \
-	wait $$blocks || status=1; \
-	echo "== block benches"; cat build/blocks.log; \
+	echo "== block benches"; cat build/blocks.log; test "$$(cat build/status-blocks)" = 0 || status=1; \
+	echo "== unit tests"; cat build/unit.log; test "$$(cat build/status-unit)" = 0 || status=1; \
+	for config in $(CONFIGS); do cat build/time-$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CI time: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; \
 	times > build/times.log; \

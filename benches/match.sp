@@ -94,7 +94,10 @@ xload_n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * a step is 1e-3 of G: Newton tolerances tight; truncation error at trtol x reltol = 2e-3, which
 * moved no code by more than 0.001% against 5e-4; KLU solves the same matrices faster
-.options reltol=1e-5 vntol=1e-7 trtol=200 klu
+* bypass: a device whose terminals moved less than the tolerances keeps its last evaluation; on a
+* seeded search deck at tt (extracted) 1.25 times less CPU, every code within 0.002% and every step
+* within 0.0002% of the run without it
+.options reltol=1e-5 vntol=1e-7 trtol=200 klu bypass=1
 .save v(x1p) v(x1n) v(inp) v(inn) v(e) v(o) v(ep) v(em) v(op) v(om) v(ue) v(de) v(uo) v(do)
 
 .end

@@ -38,8 +38,16 @@ Cdn dn 0 20f
 
 .save v(vdd) v(refp_source) v(refn_source) v(cm_source) v(clk) v(dp) v(dn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd) i(vrefp) i(vrefn) i(vcm)
 * KLU: the same solution as Sparse, 1.7 times faster on this circuit
-.options klu
-.tran 0.1n 7.03u 2u 0.2n uic
+* bypass (a device whose terminals moved less than the tolerances keeps its last evaluation): on
+* 1.6 us of this deck at tt with the 1 ns step, the same 32 decisions, the power within 0.006% and x1
+* within 0.6 mV; 1.29 times less CPU
+.options klu bypass=1
+* Largest step 1 ns: against 0.2 ns on 1.6 us of this deck at tt (extracted), the same 32 decisions
+* on both outputs, the power within 0.004%, x1 within 0.6 mV; 1.46 times less CPU. Over the whole
+* deck with bypass, the record's first 79 of 128 decisions are those of the 0.2 ns run, after which
+* the loop takes another path, as after any change of the numerics (tt: tone -5.89 against
+* -6.11 dBFS, notch 27.3 against 28.9 dB, swings 0.418 and 0.421 against 0.419 and 0.445 V)
+.tran 0.1n 7.03u 2u 1n uic
 
 .control
 set num_threads=1

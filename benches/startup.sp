@@ -56,8 +56,11 @@ Cdnlow dnlow 0 20f
 
 .save v(vdd) v(xhigh.x1p) v(xhigh.x1n) v(xhigh.x2p) v(xhigh.x2n) v(xlow.x1p) v(xlow.x1n) v(xlow.x2p) v(xlow.x2n)
 * KLU: the same solution as Sparse, 1.7 times faster on this circuit
+* No device bypass: with it, cm1 read 22.03 mV against 21.26 mV on this deck at tt (reltol 1e-3)
 .options klu
-.tran 0.1n 2.0u 0 0.1n uic
+* Largest step 1 ns: against 0.1 ns on this deck at tt (extracted), cm1 21.26 against 21.23 mV and
+* cm2 13.71 against 13.75 mV (worst error of the window, phase-edge dips included); 2.6 times less CPU
+.tran 0.1n 2.0u 0 1n uic
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -75,8 +76,10 @@ def plan(codes, per_code=2):
     x(j) = -k x(j-1) - a u + b v stays within a few mV of zero: each code is read from the small
     remainder b v - a u = b v (1 - G), at the same state as every other code. Two visits a code
     leave the offset out of each code's G; their order alternates from code to code, so that the
-    remainders do not walk the state away; four visits a code run the pair forward and back. One visit a code takes the sign of the code's parity, which
-    is orthogonal to the offset and the five bits of the bank's least-squares model.
+    remainders do not walk the state away; four visits a code run the pair forward and back. One visit a
+    code takes the sign of the code's parity, which is orthogonal to the offset and the five bits of the
+    bank's least-squares model; two visits a code (the sweeps over all codes) order their pair by the
+    parity, so that the second visits, which the settled fit takes, keep that property.
     The memory segment gives each path its own DAC levels (and no input), which sets the state terms of
     the fit; the code visits are the same for both paths.
     """
@@ -92,9 +95,11 @@ def plan(codes, per_code=2):
     for index, code in enumerate(codes):
         if per_code == 1:
             signs = (1 - 2 * parity(code),)
+        elif per_code == 2:
+            signs = (1, -1) if parity(code) == 0 else (-1, 1)
         else:
             pair = (1, -1) if index % 2 == 0 else (-1, 1)
-            signs = pair if per_code == 2 else pair + pair[::-1]
+            signs = pair + pair[::-1]
         items += [(code, sign * INPUT_LEVEL, sign, sign) for sign in signs]
     visits = []
     for index in range(2 * len(items)):
@@ -199,8 +204,10 @@ def schedule_text(visits, first=RESET_EDGES):
         requests[f"up_{path}"] = step_points([(t, float(v > 0)) for t, v in changes], 0.0)
         requests[f"down_{path}"] = step_points([(t, float(v < 0)) for t, v in changes], 0.0)
 
-    # odd bank code, changed inside the odd path's transfer phase before the visit that samples it
-    code_changes = sorted((start_of(visit.phase - 2) + INPUT_CHANGE, visit.code)
+    # odd bank code, changed with the input early in the odd path's sampling phase, while B is held by
+    # its reset and the far plates by the input switch: the charge that the bank's gates inject when
+    # they change settles there and reaches no integrator, as with the static code of the product
+    code_changes = sorted((start_of(visit.phase - 1) + INPUT_CHANGE, visit.code)
                           for visit in visits if visit.path == "odd")
     first_code = visits[1].code if len(visits) > 1 else visits[0].code
 
@@ -356,7 +363,7 @@ def fit_path(states, others, inputs, levels, signs, groups, bits=False):
     return result
 
 
-def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False):
+def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False, codes=None):
     """Second fit of one path on its code visits alone, with b from the first fit.
 
     The DAC-only visits set b but swing the state by 0.2 V or more, where the linear transfer leaves
@@ -365,19 +372,28 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     x(j) - b v(j) = -k[sign] x(j-1) + m y(j) - a(group) u(j) + r v(j-1) + c[sign],
     where r is the previous packet (u and v of a code visit carry the same level). k and m are
     fitted again where the rows allow three more than the unknowns, and else taken from the first fit.
+    With codes (the odd bank's code at each visit), only the visits that follow a visit at the same
+    code are fitted: a code change kicks the bridge node while its reset holds it, and what is left of
+    that kick reaches the first visit at the new code, which a static code never sees.
     Returns the first fit's dictionary with a (a0, w), c, k, m, r, the residuals and their rms replaced.
     """
     count = len(states)
-    rows = [j for j in range(1, count) if inputs[j] != 0 and inputs[j - 1] != 0]
+    rows = [j for j in range(1, count) if inputs[j] != 0 and inputs[j - 1] != 0
+            and (codes is None or codes[j] == codes[j - 1])]
     coded = sorted({groups[j] for j in range(1, count) if inputs[j] != 0})
     names = sorted({groups[j] for j in rows})
     if not bits and names != coded:
         raise MatchError(f"codes {sorted(set(coded) - set(names))} have no code visit after another")
     gains = [("a0",)] + [("w", bit) for bit in range(BITS)] if bits else [("a", name) for name in names]
-    free = ["k+", "k-", "m"]
-    columns = free + ["c+", "c-", "r"] + gains
+    # the phase signs that the fitted visits hold: after a visit at the same code, one sign only, and
+    # the previous packet then has the opposite level to this visit's input, so that r would join a:
+    # the first fit's p and q carry the previous packet there
+    present = sorted({signs[j] for j in rows})
+    free = ["k" + sign for sign in present] + ["m"]
+    offsets = ["c" + sign for sign in present] + (["r"] if codes is None else [])
+    columns = free + offsets + gains
     if len(rows) < len(columns) + 3:
-        columns = ["c+", "c-", "r"] + gains
+        columns = offsets + gains
         free = []
     if len(rows) < len(columns) + 1:
         raise MatchError(f"{len(rows)} code visits cannot refine {len(columns)} coefficients")
@@ -391,7 +407,10 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
         else:
             known += -stage["k"][signs[j]] * states[j - 1] + stage["m"] * others[j]
         row["c" + signs[j]] = 1.0
-        row["r"] = levels[j - 1]
+        if "r" in columns:
+            row["r"] = levels[j - 1]
+        else:
+            known += stage["p"] * inputs[j - 1] + stage["q"] * levels[j - 1]
         set_gain(row, inputs[j], groups[j], bits)
         matrix.append([row[column] for column in columns])
         target.append(states[j] - known)
@@ -403,10 +422,11 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     residual = np.zeros(count)
     residual[rows] = target - matrix @ solution
     result = dict(stage)
-    result.update({"c": {"+": value["c+"], "-": value["c-"]}, "r": value["r"], "residual": residual,
+    result.update({"c": {sign: value.get("c" + sign, stage["c"][sign]) for sign in "+-"},
+                   "r": value.get("r", 0.0), "residual": residual,
                    "rms": float(np.sqrt(np.mean(residual[rows] ** 2))), "first_rms": stage["rms"]})
     if free:
-        result.update({"k": {"+": value["k+"], "-": value["k-"]}, "m": value["m"]})
+        result.update({"k": {sign: value.get("k" + sign, stage["k"][sign]) for sign in "+-"}, "m": value["m"]})
     if bits:
         result["a0"] = value[("a0",)]
         result["w"] = [value[("w", bit)] for bit in range(BITS)]
@@ -416,12 +436,13 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     return result
 
 
-def path_gains(visits, values, bits=False):
+def path_gains(visits, values, bits=False, settled=False):
     """G = a/b of each path by odd-path code, and each path's fit.
 
     The even path's visits are grouped with the odd path's code of the same segment; with bits
-    (one visit a code, all codes) the even path has one G and the odd path the bank's bit model,
-    and the raw G of each code is its model value plus its own visit's residual.
+    (all codes, or the search's) the even path has one G and the odd path the bank's bit model,
+    and the raw G of each code is its model value plus the residual of its last fitted visit.
+    settled fits only the visits that follow a visit at the same code (two or more visits a code).
     """
     fits, raw = {}, {}
     for path in ("even", "odd"):
@@ -442,15 +463,17 @@ def path_gains(visits, values, bits=False):
         if bits and path == "even":
             groups = ["all" if u != 0 else group for group, u in zip(groups, inputs)]
         stage = fit_path(states, others, inputs, levels, signs, groups, bits=bits and path == "odd")
-        fits[path] = refine_path(stage, states, others, inputs, levels, signs, groups, bits=bits and path == "odd")
+        codes = [visit.code for visit in own] if settled else None
+        fits[path] = refine_path(stage, states, others, inputs, levels, signs, groups, bits=bits and path == "odd",
+                                 codes=codes)
     codes = sorted(fits["odd"]["a"])
     if bits:
         gain_even = fits["even"]["a"]["all"] / fits["even"]["b"]
         even = {code: gain_even for code in codes}
         odd_fit = fits["odd"]
-        odd_fit["raw"] = {}
+        odd_fit["raw"] = {code: odd_fit["a"][code] / odd_fit["b"] for code in codes}
         for j, visit in enumerate(visit for visit in visits if visit.path == "odd"):
-            if j > 0 and visit.u != 0:
+            if j > 0 and visit.u != 0 and odd_fit["residual"][j] != 0:
                 u = values[("input", visit.phase - 1)]
                 odd_fit["raw"][visit.code] = (odd_fit["a"][visit.code] - odd_fit["residual"][j] / u) / odd_fit["b"]
     else:
@@ -545,7 +568,7 @@ def frame_of(conditions, trim_conditions):
     return frames[trim_conditions]
 
 
-def run_deck(name, visits, conditions, trim_conditions, bits=False):
+def run_deck(name, visits, conditions, trim_conditions, bits=False, settled=False):
     """Write the schedule of one condition, run benches/match.sp on it and fit both paths."""
     first = frame_of(conditions, trim_conditions)
     run = conditions["folder"] / name
@@ -557,7 +580,7 @@ def run_deck(name, visits, conditions, trim_conditions, bits=False):
     values = read_measures(text)
     vdd = 1.8 if trim_conditions else conditions["vdd"]
     check_phases(visits, values, vdd)
-    even, odd, fits = path_gains(visits, values, bits)
+    even, odd, fits = path_gains(visits, values, bits, settled)
     for path in ("even", "odd"):
         if fits[path]["first_rms"] * 1e6 > FIT_LIMIT_UV:
             raise MatchError(f"{name}: {path} path fit leaves {fits[path]['first_rms'] * 1e6:.1f} uV rms")
@@ -618,9 +641,29 @@ def main():
     same = at_trim_conditions(conditions)
 
     # search at 27 C and 1.8 V on this die: the bank's bit model from both ends and the codes about
-    # the centre; at tt, where the search is also the corner, from every code of the nominal circuit
-    codes = list(range(CODES)) if not conditions["seeded"] and same else SEEDED_SEARCH
-    even, odd, fits = run_deck("search", plan(codes, per_code=1), conditions, True, bits=True)
+    # the centre, which chooses the code; at tt, where the search is also the corner and gives the span
+    # and the steps, from every code of the nominal circuit (elsewhere the corner deck gives them, R19)
+    # The sweeps over all codes take two visits a code and fit the second (settled).
+    every = not conditions["seeded"] and same
+    codes = list(range(CODES)) if every else SEEDED_SEARCH
+
+    def search():
+        return run_deck("search", plan(codes, per_code=2 if every else 1), conditions, True, bits=True,
+                        settled=every)
+
+    def corner_all():
+        return run_deck("corner_all", plan(list(range(CODES)), per_code=2), conditions, False, bits=True,
+                        settled=True)
+
+    # On the nominal circuit away from tt, the corner deck needs no code from the search: both decks
+    # run side by side, one ngspice thread each, in their own folders.
+    sweep = None
+    if not conditions["seeded"] and not same:
+        with ThreadPoolExecutor(2) as pool:
+            searching, sweeping = pool.submit(search), pool.submit(corner_all)
+        (even, odd, fits), sweep = searching.result(), sweeping.result()
+    else:
+        even, odd, fits = search()
     searched = bank_mismatches(even, fits["odd"])
     chosen = best_code(searched)
 
@@ -633,8 +676,7 @@ def main():
         even, odd, fits = run_deck("corner_held", plan(held, per_code=4), conditions, False)
         corner = mismatches(even, odd)
     else:
-        even, odd, fits = run_deck("corner_all", plan(list(range(CODES)), per_code=1), conditions, False,
-                                   bits=True)
+        even, odd, fits = sweep
         corner = bank_mismatches(even, fits["odd"])
     figure("mis_after_pct", abs(corner[chosen]))
     figure("mis_before_pct", abs(corner[DEFAULT_CODE]))

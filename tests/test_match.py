@@ -229,21 +229,28 @@ def test_one_visit_a_code_takes_the_parity_sign():
     assert match.parity(7) == 1 and match.parity(6) == 0
 
 
-def sweep_values(weights, offset=-0.015, k=1.004, m=-0.007, q=3e-5, noise=0.0, extra=None, seed=2):
-    """Measures of a one-visit-a-code sweep from the transfer equation with a bank of known weights,
-    the previous phase's output and the previous packet."""
+def sweep_values(weights, offset=-0.015, k=1.004, m=-0.007, q=3e-5, noise=0.0, extra=None, seed=2,
+                 per_code=1, kick=0.0):
+    """Measures of a sweep over all codes from the transfer equation with a bank of known weights,
+    the previous phase's output and the previous packet; kick (V a unit changed) lands on the odd
+    path's first visit at a new code."""
     generator = np.random.default_rng(seed)
-    visits = match.plan(list(range(32)), per_code=1)
+    visits = match.plan(list(range(32)), per_code=per_code)
     values, state, level = {}, {"even": 0.0, "odd": 0.0}, {"even": 0, "odd": 0}
+    previous = visits[1].code
     for visit in visits:
         other = state["odd" if visit.path == "even" else "even"]
         gain = 1.0
+        change = 0.0
         if visit.path == "odd":
             gain += offset + float(np.dot(weights, match.bits_of(visit.code)))
             gain += (extra or {}).get(visit.code, 0.0) if visit.u != 0 else 0.0
+            change = kick * sum(abs(a - b) * 2 ** bit for bit, (a, b) in
+                                enumerate(zip(match.bits_of(visit.code), match.bits_of(previous))))
+            previous = visit.code
         c = 1e-3 if visit.sign == "+" else -2e-3
         state[visit.path] = (-k * state[visit.path] + m * other - 0.2 * gain * visit.u + 0.2 * visit.v
-                             + q * level[visit.path] + c + generator.normal(0.0, noise))
+                             + q * level[visit.path] + c + change + generator.normal(0.0, noise))
         level[visit.path] = visit.v
         values[("state", visit.phase)] = state[visit.path]
         values[("input", visit.phase - 1)] = visit.u
@@ -275,6 +282,28 @@ def test_bank_model_leaves_a_bad_unit_in_the_raw_figures():
     assert raw[12] - raw[11] > fitted[12] - fitted[11] + 0.02
     assert max(abs(raw[code] - fitted[code]) for code in raw) == pytest.approx(
         abs(raw[12] - fitted[12]))
+
+
+def test_settled_visits_leave_out_the_kick_of_a_code_change():
+    print("a kick of 2 uV a changed unit on the first visit at each code: two visits a code, the second fitted")
+    weights = [0.001 * 2 ** bit for bit in range(5)]
+    visits, values = sweep_values(weights, per_code=2, kick=2e-6)
+    even, _, fits = match.path_gains(visits, values, bits=True, settled=True)
+    low, high, largest, smallest = match.span_and_steps(match.bank_mismatches(even, fits["odd"]))
+    print(f"settled: steps {smallest:.6f} to {largest:.6f}%")
+    assert largest == pytest.approx(0.1, abs=1e-5)
+    assert smallest == pytest.approx(0.1, abs=1e-5)
+    even, _, fits = match.path_gains(visits, values, bits=True)
+    low, high, largest, smallest = match.span_and_steps(match.bank_mismatches(even, fits["odd"]))
+    print(f"every visit: steps {smallest:.5f} to {largest:.5f}%")
+    assert largest - smallest > 0.003
+
+
+def test_settled_fit_needs_two_visits_a_code():
+    print("one visit a code leaves no visit after one at the same code")
+    visits, values = sweep_values([0.001 * 2 ** bit for bit in range(5)])
+    with pytest.raises(match.MatchError):
+        match.path_gains(visits, values, bits=True, settled=True)
 
 
 def test_mismatches_by_code():

@@ -22,3 +22,25 @@ while the + visits stay within +-70 uV; at tt every visit leaves about 1 uV. The
 ep and em (and o, op, om) were within 20 ps of each other in the same deck, so the phases are not
 the cause. Not yet examined: the right-side Ci1 switches at the OTA outputs and the OTA's own gain
 at ss_cold with the common mode of the - visits. The row stays pending with its best figure.
+
+## With the first resonator extracted
+
+Scratch runs of the held-code corner deck (codes 15 and 16, four visits each) of seed 1 at ss_cold,
+on the netlists and header of the last CI run:
+
+| change | even / odd code visits | code 15 at ss_cold | code 16 at ss_cold |
+|---|---|---|---|
+| as in the CI run | 35.0 / 104.0 uV | -0.1078% | +0.0306% |
+| the code changed in the odd path's sampling phase (now the bench's) | 35.2 / 102.3 uV | -0.1075% | +0.0298% |
+| that, and a reset of 40 clock periods in place of 9 | 34.7 / 104.2 uV | -0.1103% | +0.0300% |
+| the fit of the visits that follow one at the same code (offline, same deck) | 30.6 / 62.2 uV | -0.0920% | -0.0010% |
+
+At 27 C the same die reads -0.0423% at code 15 and +0.0603% at 16. Neither the reset's length nor
+the code change moves the deck, so the misfit is neither a start-up still settling nor the kick of
+a code change. In the first fit every visit without an input fits within 2 uV while the visits
+with an input leave -190 to +235 uV; at ss_hot and ff_cold the same deck leaves 1 to 18 uV. The
+misfit changes from die to die (seed 3: 234 uV on the even path, 18 uV on the odd) while the
+nominal circuit's 32-code deck at ss_cold leaves 3 uV: it grows with the die's mismatch. A common
+mode that moves with the input and turns into a differential error through the die's mismatch
+would do that, and OTA1's common mode is the row that misses at ss_cold (cmfb_ota1); that link is
+a reading of these runs, not a measured cause.
