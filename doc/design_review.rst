@@ -103,7 +103,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - found so far: the bank resets and idle far plates as transmission gates took the bank out of the drift (1.1% to 0.1%); the rest is a gain of the - visits that differs from the + visits at ss_cold, not yet traced to its device
      - match bench prints drift_max_pct on each die; match_after at every corner
-     - open: drift 0.124% at ss_cold on the nominal circuit (CI run, extracted), 0.105% on sample 4 (schematic); three attempts in docs/attempts/match-drift-ss-cold.md; match_after pending
+     - open: drift 0.127% at ss_cold on the nominal circuit (clean-clone CI run of this code, extracted), 0.105% on sample 4 (schematic); every seeded ss_cold deck refused by the fit's check, with a misfit that grows with the die's mismatch; three attempts and later runs in docs/attempts/match-drift-ss-cold.md; match_after pending
    * - R14
      - The match bench gave no value on 11 of 32 seeded runs (gmin fallback at ss_hot, DAC gates
        inside the non-overlap gap at ss_cold)
@@ -112,7 +112,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        by each path's own phase through a break-before-make decode (benches/match.sp); the bench is
        a plain deck that includes the schedule that rione/match.py writes
      - every figure at every corner and seed; tests/test_match.py (homotopy refusal, DAC gate check)
-     - every run at tt, ss_hot and ff_cold and every nominal run gave every figure (CI run, extracted); at ss_cold the 8 seeded corner decks are refused by the fit's own check (32 to 113 uV rms against 20), which is the drift of R13, not a bench failure
+     - every run at tt, ss_hot and ff_cold and every nominal run gave every figure (clean-clone CI run of this code, extracted); at ss_cold the 8 seeded corner decks are refused by the fit's own check (32 to 299 uV rms), which is the open case of R13, not a failure to run
    * - R15
      - The trim step sits on its limit (fitted 0.1009-0.1020%); span_lo -1.463% at ss_cold; the
        bench's scatter on one step about 0.002%
@@ -121,7 +121,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        its attenuation is set by a whole idle unit; the match fit is refined on the code visits
        alone, where the residual is about 1 uV
      - trim rows; bank_step on the drawn bank; tests/test_match.py (a known 0.1% step within 0.001%)
-     - bank_step 0.0997-0.0999% at every corner on the extracted bank (signoff/trimbank.toml); the seeded decks' code visits leave 1 to 5 uV, and a known 0.1% step reads within 0.001% (tests/test_match.py); on the nominal 32-code decks the odd path leaves 8 to 11 uV and trim_step reads 0.119 to 0.167%, pending
+     - bank_step 0.0997-0.0999% at every corner on the extracted bank (signoff/trimbank.toml); a known 0.1% step reads within 0.001% (tests/test_match.py), and within 1e-5% under a code-change kick with two visits a code (same file); the nominal 32-code sweeps (two visits a code, the second fitted) leave 10-13 uV on the odd path, and trim_step reads 0.105 to 0.131% (clean-clone CI run of this code, extracted), while held-code decks read the largest carries at 0.0973 and 0.0974% at tt; pending, three attempts in docs/attempts/trim-step-extracted.md
    * - R16
      - References came from ideal 0 ohm sources in four benches
      - medium
@@ -137,10 +137,11 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
    * - R18
      - CI took 3930 s at the landing before any layout
      - high
-     - leaner match decks (reset start of 9 clock periods, one search deck a seeded die); no row,
-       corner or sample dropped
+     - leaner match decks (reset start of 9 clock periods, one search deck a seeded die), the
+       longest benches' time steps and solver options checked against the runs they replaced, and
+       the short configurations run beside the long one; no row, corner or sample dropped
      - make test prints each configuration's wall time and the CPU time
-     - not met: signoff/rione.toml took 4874 s wall and 33511 s CPU on 8 cores (CI run; README); the match decks run with KLU, trtol 200 and a four-visit memory segment (docs/notes/match-cpu-trtol.md), mod and startup with KLU
+     - met for the limit, not for the aim: the clean-clone .ci/run of this code took 3452 s on 8 cores and 23804 s of CPU (signoff/rione.toml 3407 s wall, 22286 s CPU; README), against 5534 s before; mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search and 32-code sweep side by side, and the drawn cells, block benches and unit tests beside signoff/rione.toml (docs/notes/ci-time-step-and-bypass.md)
    * - R19
      - Trim rows were measured at 27 C and 1.8 V at every corner
      - high
@@ -153,7 +154,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - see R18; the model takes OTA figures from its own transfer decks (model not built)
      - make test prints the CPU time
-     - not met: signoff/rione.toml took 4874 s wall and 33511 s CPU on 8 cores (CI run; README); the match decks run with KLU, trtol 200 and a four-visit memory segment (docs/notes/match-cpu-trtol.md), mod and startup with KLU
+     - open: without the model the clean-clone .ci/run of this code took 3452 s on 8 cores and 23804 s of CPU (6.6 core-hours; R18); the model's block simulations (36 runs, twice each) are not built, so the budget that has to hold them is not known yet
    * - R21
      - Step window and centre tolerance conflict; the centre leaned on a -0.034% parasitic (the odd
        banks held their half unit)
@@ -161,7 +162,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - the odd banks' half unit is idle, so the paths match at code 15.5 by unit counts; joint
        budget per corner in docs/design.md
      - trim rows; caps_centre on the drawn array
-     - centre at code 15.19 (tt) to 14.34 (ss_cold) on the nominal extracted first resonator (CI run), so trim_low misses; the cause of that offset is not found yet
+     - centre at code 15.27 (tt) to 14.44 (ss_cold), mean step 0.0965-0.0977%, on the nominal extracted first resonator (clean-clone CI run of this code), so trim_low misses (-1.410 to -1.489%); the cause of the offset is not found yet (docs/attempts/trim-span-extracted.md)
    * - R22
      - Circuit faults planted in drawn cells move no row
      - medium

@@ -39,31 +39,32 @@ give the worst of 8 fixed seeds. Rows that are not met stand in signoff/pending 
 |---|---|---|---|---|---|---|---|
 | pm_ota1 | stab.pm1_deg | >= 60 deg | 76.9 | 68.0 | 77.0 | 76.1 | met (extracted OTA1) |
 | pm_ota2 | stab.pm2_deg | >= 60 deg | 85.7 | 84.8 | 86.4 | 85.5 | met |
-| cmfb_ota1 | startup.cm1_err_mv | <= 25 mV | 21.2 | 27.5 | 18.8 | 23.3 | missed at ss_cold (pending) |
-| cmfb_ota2 | startup.cm2_err_mv | <= 25 mV | 13.8 | 21.5 | 17.1 | 17.2 | met |
+| cmfb_ota1 | startup.cm1_err_mv | <= 25 mV | 21.3 | 27.5 | 18.8 | 23.1 | missed at ss_cold (pending) |
+| cmfb_ota2 | startup.cm2_err_mv | <= 25 mV | 13.7 | 21.6 | 17.2 | 17.2 | met |
 | settle | settle.ts_ns | <= 25 ns | 5.45 | 5.21 | 6.62 | 4.49 | met (extracted OTA1) |
-| notch | mod.notch_db | >= 10 dB at tt | 28.9 | | | | met |
-| tone | mod.tone_dbfs | -7 to -5 dBFS | -6.11 | -5.67 | -6.21 | -5.81 | met |
-| swing_res1 | mod.swing1_v | <= 0.5 V | 0.419 | 0.418 | 0.412 | 0.384 | met |
-| swing_res2 | mod.swing2_v | <= 0.5 V | 0.445 | 0.380 | 0.439 | 0.412 | met |
+| notch | mod.notch_db | >= 10 dB at tt | 27.3 | | | | met |
+| tone | mod.tone_dbfs | -7 to -5 dBFS | -5.89 | -6.25 | -6.22 | -6.13 | met |
+| swing_res1 | mod.swing1_v | <= 0.5 V | 0.418 | 0.400 | 0.411 | 0.409 | met |
+| swing_res2 | mod.swing2_v | <= 0.5 V | 0.421 | 0.396 | 0.440 | 0.450 | met |
 | power | mod.power_mw | <= 9 mW at tt | 1.65 | | | | met |
-| match_after | match.mis_after_pct | <= 0.1%, 8 seeds | 0.047 | no value (8 of 8 corner decks refused) | 0.036 | 0.041 | pending at ss_cold |
-| match_before (printed) | match.mis_before_pct | printed | 0.220 | no value | 0.218 | 0.238 | printed |
-| drift (printed, no row) | match.drift_max_pct | budget 0.04% | 0 | 0.124 (nominal) | 0.008 | 0.020 | over budget at ss_cold |
-| trim_low | match.span_lo_pct | <= -1.5% | -1.460 | -1.387 | -1.469 | -1.478 | missed (pending) |
-| trim_high | match.span_hi_pct | >= 1.5% | 1.519 | 1.610 | 1.523 | 1.521 | met |
-| trim_step | match.step_max_pct | <= 0.1% | 0.131 | 0.124 | 0.119 | 0.167 | missed (pending) |
-| trim_monotonic | match.step_min_pct | >= 0% | 0.081 | 0.088 | 0.087 | 0.060 | met |
+| match_after | match.mis_after_pct | <= 0.1%, 8 seeds | 0.044 | no value (8 of 8 corner decks refused) | 0.036 | 0.042 | pending at ss_cold |
+| match_before (printed) | match.mis_before_pct | printed | 0.218 | no value | 0.218 | 0.238 | printed |
+| drift (printed, no row) | match.drift_max_pct | budget 0.04% | 0 | 0.127 (nominal) | 0.009 | 0.015 | over budget at ss_cold |
+| trim_low | match.span_lo_pct | <= -1.5% | -1.489 | -1.410 | -1.487 | -1.452 | missed (pending) |
+| trim_high | match.span_hi_pct | >= 1.5% | 1.534 | 1.618 | 1.534 | 1.538 | met |
+| trim_step | match.step_max_pct | <= 0.1% | 0.109 | 0.105 | 0.107 | 0.131 | missed (pending) |
+| trim_monotonic | match.step_min_pct | >= 0% | 0.078 | 0.083 | 0.081 | 0.078 | met |
 | image_after, image_before, sndr, sndr_stretch | model.* | -58 dBc, 52 dB (55 stretch) | | | | | model not built |
 | agree | agree.delta_db | <= 1 dB at tt | | | | | model not built |
 
 Every figure comes from `signoff run signoff/rione.toml` in the clean-clone `.ci/run` of the code in
-this commit (the pending list, the documents and a refactor of rione/match.py that leaves its
-figures alone were committed after that run), with the first resonator's OTA, capacitor array and
-trim bank simulated from their extracted layout.
+this commit (the pending list, the documents and the spectrum picture were written from that run
+and committed after it), with the first resonator's OTA, capacitor array and trim bank simulated
+from their extracted layout.
 The match figures are the worst of 8 seeds, except the trim rows and the ss_cold drift, which are
-the nominal circuit's. The planted circuit fault (the second OTA's cascodes at L = 3.5 um,
-tests/faults/ota2_cascode_length.patch) is caught by pm_ota2.
+the nominal circuit's; the trim rows come from a sweep of all 32 codes, two visits a code, at the
+corner's own supply and temperature. The planted circuit fault (the second OTA's cascodes at
+L = 3.5 um, tests/faults/ota2_cascode_length.patch) is caught by pm_ota2.
 
 The drawn cells' own configurations judge zero DRC errors (KLayout and Magic), an LVS match and their
 row on the extraction:
@@ -108,11 +109,15 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 build/venv, draws the layouts, runs `signoff run` on every configuration in signoff/ and prints each
 one's wall and CPU time, runs the benches that print figures without locked rows (`make blocks`:
 bootsw, clkgen and quant at their hardest corners) beside the unit tests, prints signoff/pending and
-the total wall and CPU time. On 8 cores the clean-clone `.ci/run` of this code took 5534 s (make test 5488 s), of which
-4874 s wall and 33511 s of CPU (user) for signoff/rione.toml alone: over the 60-minute limit and
-the 30-minute aim. The whole modulator (mod and startup, 4 corners) and the 36 match runs carry it;
-the match decks already run with KLU, a truncation tolerance checked against a known answer and a
-four-visit memory segment (docs/notes/match-cpu-trtol.md).
+the total wall and CPU time. The drawn cells' configurations, the block benches and the unit tests
+run beside signoff/rione.toml, whose benches take most of the time. On 8 cores the clean-clone
+`.ci/run` of this code took 3452 s (57.5 minutes; make test 3407 s) and 23804 s of CPU (user) in
+all, of which signoff/rione.toml took 3407 s wall and 22286 s of CPU, signoff/ota1.toml 292 s,
+res1_caps.toml 25 s and trimbank.toml 25 s: inside the 60-minute limit, not at the 30-minute aim.
+The 36 match runs take more than half of that CPU, the whole modulator (mod and startup, four
+corners) about a third;
+the time steps and solver options of these benches were each checked against the run they
+replaced (docs/notes/ci-time-step-and-bypass.md, docs/notes/match-cpu-trtol.md).
 
 The stretch row caps_ratio of signoff/res1_caps.toml is printed by no run: signoff measures a row
 only where its deck uses {vdd}, and the capacitor array has no supply. The same figure is judged by
@@ -122,8 +127,9 @@ the project's row caps_centre (within +-0.02%), whose reason says so.
 
 Everything that is not met or not built yet is listed, with its reason and best figure, in
 signoff/pending, which `make test` prints. In short: OTA1's common-mode start-up at ss_cold, the
-path mismatch after trim at ss_cold (a drift with temperature that is not traced yet), the trim span
-at code 31, the behavioural model and its rows, the model and logic faults, the datasheet, and the
+path mismatch after trim at ss_cold (a misfit of the seeded decks there that grows with the die's
+mismatch, not traced yet), the trim span at code 0 and the largest trim step as the bench reads it,
+the behavioural model and its rows, the model and logic faults, the datasheet, and the
 stab bench's start at one crossed corner.
 
 ## Layout of the project

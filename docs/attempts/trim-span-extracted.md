@@ -18,3 +18,9 @@ two cell benches, and an even/odd offset that neither cell shows alone (the arra
 With the bank's step held under 0.1% of 30 model units, 15.5 in-loop steps reach at most about 1.50%,
 so any centre offset leaves one of the two rows short: trim_low on the nominal circuit. It stays
 pending with its best figure until the offset's cause is found at the resonator level.
+
+Measured again with the sweep of two visits a code, the second fitted (docs/attempts/trim-step-extracted.md,
+attempt 2), in the clean-clone CI run of this code: code 0 at -1.489, -1.410, -1.487 and -1.452%
+and code 31 at +1.534, +1.618, +1.534 and +1.538% (tt, ss_cold, ss_hot, ff_cold), mean step 0.0965
+to 0.0977%, centre at code 15.27, 14.44, 15.26 and 15.06. The centre's offset is still what leaves
+trim_low short; the row stays pending with these figures.

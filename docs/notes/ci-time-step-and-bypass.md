@@ -17,7 +17,7 @@ decks, tt, extracted first resonator, one thread):
 |---|---|---|---|
 | mod, 1.6 us (reset to 0.3 us) | step 0.2 ns to 1 ns | 372 s to 255 s | the same 32 decisions on dp and dn, power 1.655175 to 1.655214 mW, x1 within 0.63 mV and x2 within 5.1 mV at the sampled instants |
 | mod, 1.6 us | 1 ns and bypass=1 | 198 s | the same 32 decisions, power 1.655092 mW, x1 within 0.58 mV, x2 within 3.2 mV |
-| startup, 2 us | step 0.1 ns to 1 ns | about 1480 s to 563 s | cm1 21.23 to 21.26 mV, cm2 13.75 to 13.71 mV |
+| startup, 2 us | step 0.1 ns to 1 ns | about 1480 s (its wall time in the CI run) to 563 s | cm1 21.23 to 21.26 mV, cm2 13.75 to 13.71 mV |
 | startup, 2 us | 1 ns and bypass=1 | 487 s | cm1 22.03 mV (high copy) against 21.73 mV (low copy): bypass moves the worst error by 0.8 mV, so it is not taken |
 | match, seeded search (tt, sample 1) | bypass=1 | 269 s to 215 s | codes within 0.002%, steps within 0.0002%, chosen code the same |
 | match, seeded search | step 1 ns to 2 ns | 269 s to 249 s | codes moved by up to 0.0018%: not taken |
