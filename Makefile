@@ -39,7 +39,7 @@ plots: venv
 
 # CI: every configuration whole, the project's own tests, the pending list, wall and CPU time
 test: venv layout
-	@start=$$(date +%s); status=0; mkdir -p build; \
+	@start=$$(date +%s); status=0; mkdir -p build; rm -f build/status-* build/time-*.log; \
 	echo "== drawn cells, block benches and unit tests, beside signoff/rione.toml"; \
 	( for config in $(CELLS); do \
 	    name=$$(basename $$config .toml); \

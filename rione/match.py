@@ -74,12 +74,12 @@ def plan(codes, per_code=2):
 
     Every input visit samples u = +-INPUT_LEVEL and fires the DAC of the same sign, so that
     x(j) = -k x(j-1) - a u + b v stays within a few mV of zero: each code is read from the small
-    remainder b v - a u = b v (1 - G), at the same state as every other code. Two visits a code
-    leave the offset out of each code's G; their order alternates from code to code, so that the
-    remainders do not walk the state away; four visits a code run the pair forward and back. One visit a
-    code takes the sign of the code's parity, which is orthogonal to the offset and the five bits of the
-    bank's least-squares model; two visits a code (the sweeps over all codes) order their pair by the
-    parity, so that the second visits, which the settled fit takes, keep that property.
+    remainder b v - a u = b v (1 - G), at the same state as every other code. One visit a code takes
+    the sign of the code's parity, which is orthogonal to the offset and the five bits of the bank's
+    least-squares model. Two visits a code (the sweeps over all codes) are a + and - pair ordered by
+    the code's parity, so that the second visits, which the settled fit takes, keep that property.
+    Four visits a code (the held codes) run a pair forward and back, the pair's order alternating from
+    code to code, so that the remainders do not walk the state away.
     The memory segment gives each path its own DAC levels (and no input), which sets the state terms of
     the fit; the code visits are the same for both paths.
     """
@@ -205,8 +205,8 @@ def schedule_text(visits, first=RESET_EDGES):
         requests[f"down_{path}"] = step_points([(t, float(v < 0)) for t, v in changes], 0.0)
 
     # odd bank code, changed with the input early in the odd path's sampling phase, while B is held by
-    # its reset and the far plates by the input switch: the charge that the bank's gates inject when
-    # they change settles there and reaches no integrator, as with the static code of the product
+    # its reset and the far plates by the input switch, so that the charge that the bank's gates
+    # inject has that phase to settle in and is not switched onto the summing node mid-transfer
     code_changes = sorted((start_of(visit.phase - 1) + INPUT_CHANGE, visit.code)
                           for visit in visits if visit.path == "odd")
     first_code = visits[1].code if len(visits) > 1 else visits[0].code
@@ -373,8 +373,9 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     where r is the previous packet (u and v of a code visit carry the same level). k and m are
     fitted again where the rows allow three more than the unknowns, and else taken from the first fit.
     With codes (the odd bank's code at each visit), only the visits that follow a visit at the same
-    code are fitted: a code change kicks the bridge node while its reset holds it, and what is left of
-    that kick reaches the first visit at the new code, which a static code never sees.
+    code are fitted: the first visit at a new code carries memory of the previous code (the same sweep
+    in a shuffled code order leaves 16 uV on the odd path against 9 uV in code order), which the
+    product's static code never sees.
     Returns the first fit's dictionary with a (a0, w), c, k, m, r, the residuals and their rms replaced.
     """
     count = len(states)
@@ -423,7 +424,7 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     residual[rows] = target - matrix @ solution
     result = dict(stage)
     result.update({"c": {sign: value.get("c" + sign, stage["c"][sign]) for sign in "+-"},
-                   "r": value.get("r", 0.0), "residual": residual,
+                   "r": value.get("r", 0.0), "residual": residual, "rows": rows,
                    "rms": float(np.sqrt(np.mean(residual[rows] ** 2))), "first_rms": stage["rms"]})
     if free:
         result.update({"k": {sign: value.get("k" + sign, stage["k"][sign]) for sign in "+-"}, "m": value["m"]})
@@ -473,7 +474,7 @@ def path_gains(visits, values, bits=False, settled=False):
         odd_fit = fits["odd"]
         odd_fit["raw"] = {code: odd_fit["a"][code] / odd_fit["b"] for code in codes}
         for j, visit in enumerate(visit for visit in visits if visit.path == "odd"):
-            if j > 0 and visit.u != 0 and odd_fit["residual"][j] != 0:
+            if j in odd_fit["rows"]:
                 u = values[("input", visit.phase - 1)]
                 odd_fit["raw"][visit.code] = (odd_fit["a"][visit.code] - odd_fit["residual"][j] / u) / odd_fit["b"]
     else:
