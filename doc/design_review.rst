@@ -141,7 +141,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        longest benches' time steps and solver options checked against the runs they replaced, and
        the short configurations run beside the long one; no row, corner or sample dropped
      - make test prints each configuration's wall time and the CPU time
-     - met for the limit, not for the aim: the clean-clone .ci/run of this code took 3452 s on 8 cores and 23804 s of CPU (signoff/rione.toml 3407 s wall, 22286 s CPU; README), against 5534 s before; mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search and 32-code sweep side by side, and the drawn cells, block benches and unit tests beside signoff/rione.toml (docs/notes/ci-time-step-and-bypass.md)
+     - at the limit, not inside it: two clean-clone .ci/run of this code took 3452 s and 3767 s on 8 cores (23804 s and 25442 s of CPU; signoff/rione.toml 3407 s and 3722 s wall; README), against 5534 s before; listed in signoff/pending (ci_time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search and 32-code sweep side by side, and the drawn cells, block benches and unit tests beside signoff/rione.toml (docs/notes/ci-time-step-and-bypass.md)
    * - R19
      - Trim rows were measured at 27 C and 1.8 V at every corner
      - high

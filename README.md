@@ -110,10 +110,13 @@ build/venv, draws the layouts, runs `signoff run` on every configuration in sign
 one's wall and CPU time, runs the benches that print figures without locked rows (`make blocks`:
 bootsw, clkgen and quant at their hardest corners) beside the unit tests, prints signoff/pending and
 the total wall and CPU time. The drawn cells' configurations, the block benches and the unit tests
-run beside signoff/rione.toml, whose benches take most of the time. On 8 cores the clean-clone
-`.ci/run` of this code took 3452 s (57.5 minutes; make test 3407 s) and 23804 s of CPU (user) in
-all, of which signoff/rione.toml took 3407 s wall and 22286 s of CPU, signoff/ota1.toml 292 s,
-res1_caps.toml 25 s and trimbank.toml 25 s: inside the 60-minute limit, not at the 30-minute aim.
+run beside signoff/rione.toml, whose benches take most of the time. On 8 cores a clean-clone
+`.ci/run` took 3452 s (57.5 minutes; make test 3407 s) and 23804 s of CPU (user) in all, of which
+signoff/rione.toml took 3407 s wall and 22286 s of CPU, signoff/ota1.toml 292 s, res1_caps.toml 25 s
+and trimbank.toml 25 s. A second clean-clone run, of commit cc7a784 (this code; the same figures, to the last
+digit), took 3767 s (62.8 minutes) and 25442 s of CPU, of which signoff/rione.toml 3722 s wall and
+24033 s of CPU: the same work took 8% more CPU. CI is at the 60-minute limit, not inside it with a
+margin, and far from the 30-minute aim (listed in signoff/pending as ci_time).
 The 36 match runs take more than half of that CPU, the whole modulator (mod and startup, four
 corners) about a third;
 the time steps and solver options of these benches were each checked against the run they
