@@ -25,6 +25,11 @@ DEFAULT_CODE = 16
 # a seeded die's search: both ends, which set the span of the bit model, and the codes about the
 # centre, where the trimmed code of a die within +-0.4% of mismatch lies
 SEEDED_SEARCH = [0, 31] + list(range(11, 21))
+# the sweeps over all codes: two decks side by side, each with its own reset, warm-up and memory
+# segment, one up from code 0 and one down from code 31, so that a slow drift after reset adds to the
+# steps of one deck what it takes from the other's; codes 15 and 16 are in both, which ties the two
+# decks' readings together
+SWEEP_PARTS = (list(range(0, 17)), list(range(31, 14, -1)))
 
 # schedule of a visit, from the rising clk edge that starts its phase
 INPUT_CHANGE = 5e-9
@@ -516,6 +521,53 @@ def best_code(mismatches):
     return min(sorted(mismatches), key=lambda code: abs(mismatches[code]))
 
 
+def joint_bank(parts):
+    """The bank's bit model over the codes of several decks, from each deck's raw mismatch by code.
+
+    parts is a list of {code: G_odd/G_even - 1 in %}, one a deck, which share codes pairwise. Each deck
+    reads the same circuit with its own fit of the even path and the DAC, so a deck may sit off the
+    others by a constant; the least-squares fit is
+    raw_p(code) = m0 + sum_i w[i] bit_i(code) + e[p],   with sum_p e[p] = 0,
+    over every code of every deck. Returns the model at every code, the raw value of each code (the
+    mean over its decks with e[p] taken out), the weights w in %, the offsets e and the largest
+    |raw - model| of any reading.
+    """
+    if len(parts) < 2:
+        raise MatchError("a joint bank model needs two or more decks")
+    for index in range(1, len(parts)):
+        if not set(parts[index - 1]) & set(parts[index]):
+            raise MatchError(f"decks {index - 1} and {index} share no code, so their offsets are not determined")
+    columns = 1 + BITS + len(parts) - 1
+    matrix, target, where = [], [], []
+    for index, part in enumerate(parts):
+        for code in sorted(part):
+            if not np.isfinite(part[code]):
+                raise MatchError(f"deck {index} gives no number at code {code}")
+            row = [1.0] + [float(bit) for bit in bits_of(code)] + [0.0] * (len(parts) - 1)
+            # e[p] for p < last; the last deck's offset is minus their sum
+            if index < len(parts) - 1:
+                row[1 + BITS + index] = 1.0
+            else:
+                for other in range(len(parts) - 1):
+                    row[1 + BITS + other] = -1.0
+            matrix.append(row)
+            target.append(part[code])
+            where.append((index, code))
+    matrix, target = np.array(matrix), np.array(target)
+    if len(target) < columns + 1 or np.linalg.matrix_rank(matrix) < columns:
+        raise MatchError("the decks' codes do not determine every weight of the bank")
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    offsets = list(solution[1 + BITS:]) + [-float(np.sum(solution[1 + BITS:]))]
+    weights = [float(w) for w in solution[1:1 + BITS]]
+    model = {code: float(solution[0] + np.dot(weights, bits_of(code))) for code in range(CODES)}
+    readings = {}
+    for (index, code), value in zip(where, target):
+        readings.setdefault(code, []).append(value - offsets[index])
+    raw = {code: float(np.mean(values)) for code, values in readings.items()}
+    residual = max(abs(value - model[code]) for code, values in readings.items() for value in values)
+    return {"model": model, "raw": raw, "weights": weights, "offsets": offsets, "residual_max": residual}
+
+
 def span_and_steps(mismatches):
     """Mismatch at codes 0 and 31 and the largest and smallest step between adjacent codes."""
     missing = [code for code in range(CODES) if code not in mismatches]
@@ -637,65 +689,77 @@ def drift_max(searched, corner):
     return max(abs(corner[code] - searched[code]) for code in common)
 
 
+def sweep(name, conditions, trim_conditions):
+    """All 32 codes, two visits a code, the second fitted (settled), in the decks of SWEEP_PARTS side by
+    side, one ngspice thread each in its own folder; the bank's bit model over both decks.
+    Returns the joint model (joint_bank) and, for each deck, a suffix naming its codes and its fits."""
+    frame_of(conditions, trim_conditions)  # once, before the decks that read it
+    names = [f"{name}_{part[0]}_{part[-1]}" for part in SWEEP_PARTS]
+    with ThreadPoolExecutor(len(SWEEP_PARTS)) as pool:
+        jobs = [pool.submit(run_deck, deck, plan(part, per_code=2), conditions, trim_conditions, bits=True,
+                            settled=True) for deck, part in zip(names, SWEEP_PARTS)]
+    decks = [job.result() for job in jobs]
+    bank = joint_bank([mismatches(even, fits["odd"]["raw"]) for even, _, fits in decks])
+    return bank, [(f"_codes{part[0]}_{part[-1]}", fits) for part, (_, _, fits) in zip(SWEEP_PARTS, decks)]
+
+
 def main():
     conditions = environment()
     same = at_trim_conditions(conditions)
 
     # search at 27 C and 1.8 V on this die: the bank's bit model from both ends and the codes about
-    # the centre, which chooses the code; at tt, where the search is also the corner and gives the span
-    # and the steps, from every code of the nominal circuit (elsewhere the corner deck gives them, R19)
-    # The sweeps over all codes take two visits a code and fit the second (settled).
-    every = not conditions["seeded"] and same
-    codes = list(range(CODES)) if every else SEEDED_SEARCH
-
+    # the centre, one visit a code, which chooses the code; at tt on the nominal circuit, where the
+    # search is also the corner and gives the span and the steps, the sweep over every code
+    # (elsewhere the corner's own sweep gives them, R19)
     def search():
-        return run_deck("search", plan(codes, per_code=2 if every else 1), conditions, True, bits=True,
-                        settled=every)
+        return run_deck("search", plan(SEEDED_SEARCH, per_code=1), conditions, True, bits=True)
 
-    def corner_all():
-        return run_deck("corner_all", plan(list(range(CODES)), per_code=2), conditions, False, bits=True,
-                        settled=True)
-
-    # On the nominal circuit away from tt, the corner deck needs no code from the search: both decks
-    # run side by side, one ngspice thread each, in their own folders.
-    sweep = None
-    if not conditions["seeded"] and not same:
+    bank = None
+    if not conditions["seeded"] and same:
+        bank, decks = sweep("search", conditions, True)
+        searched = bank["model"]
+    elif not conditions["seeded"]:
+        # on the nominal circuit away from tt, the corner's sweep needs no code from the search: the
+        # search and the sweep's decks run side by side
         with ThreadPoolExecutor(2) as pool:
-            searching, sweeping = pool.submit(search), pool.submit(corner_all)
-        (even, odd, fits), sweep = searching.result(), sweeping.result()
+            searching = pool.submit(search)
+            sweeping = pool.submit(sweep, "corner_all", conditions, False)
+        even, _, fits = searching.result()
+        bank, decks = sweeping.result()
+        searched = bank_mismatches(even, fits["odd"])
     else:
-        even, odd, fits = search()
-    searched = bank_mismatches(even, fits["odd"])
+        even, _, fits = search()
+        decks = [("", fits)]
+        searched = bank_mismatches(even, fits["odd"])
     chosen = best_code(searched)
 
     # the held code and the default code at the corner's own supply and temperature; on the nominal
     # circuit all 32 codes there, which give the span and the steps
-    if same:
+    if bank is not None:
+        corner = bank["model"]
+    elif same:
         corner = searched
-    elif conditions["seeded"]:
+    else:
         held = [chosen, DEFAULT_CODE] if chosen != DEFAULT_CODE else [DEFAULT_CODE, DEFAULT_CODE - 1]
         even, odd, fits = run_deck("corner_held", plan(held, per_code=4), conditions, False)
+        decks = [("", fits)]
         corner = mismatches(even, odd)
-    else:
-        even, odd, fits = sweep
-        corner = bank_mismatches(even, fits["odd"])
     figure("mis_after_pct", abs(corner[chosen]))
     figure("mis_before_pct", abs(corner[DEFAULT_CODE]))
     figure("drift_max_pct", drift_max(searched, corner))
-    if not conditions["seeded"]:
+    if bank is not None:
         low, high, step_max, step_min = span_and_steps(corner)
-        raw = mismatches(even, fits["odd"]["raw"])
-        raw_low, raw_high, raw_max, raw_min = span_and_steps(raw)
-        gain_even = even[0]
+        raw_low, raw_high, raw_max, raw_min = span_and_steps(bank["raw"])
         figure("span_lo_pct", low)
         figure("span_hi_pct", high)
         figure("step_max_pct", step_max)
         figure("step_min_pct", step_min)
         figure("step_mean_pct", (high - low) / (CODES - 1))
         figure("centre_code", (CODES - 1) * -low / (high - low))
-        for bit, weight in enumerate(fits["odd"]["w"]):
-            figure(f"weight_b{bit}_pct", 100.0 * weight / fits["odd"]["b"] / gain_even)
-        figure("bank_fit_residual_max_pct", max(abs(raw[code] - corner[code]) for code in corner))
+        for bit, weight in enumerate(bank["weights"]):
+            figure(f"weight_b{bit}_pct", weight)
+        figure("sweep_deck_offset_pct", bank["offsets"][-1] - bank["offsets"][0])
+        figure("bank_fit_residual_max_pct", bank["residual_max"])
         figure("span_lo_raw_pct", raw_low)
         figure("span_hi_raw_pct", raw_high)
         figure("step_max_raw_pct", raw_max)
@@ -704,12 +768,14 @@ def main():
         for code in SEEDED_SEARCH:
             figure(f"search_code{code}_pct", searched[code])
     figure("trim_code", chosen)
-    for path in ("even", "odd"):
-        figure(f"xcoef_{path}_plus", fits[path]["k"]["+"])
-        figure(f"xcoef_{path}_minus", fits[path]["k"]["-"])
-        figure(f"carry_{path}", fits[path]["m"])
-        figure(f"fit_rms_{path}_uv", fits[path]["first_rms"] * 1e6)
-        figure(f"code_rms_{path}_uv", fits[path]["rms"] * 1e6)
+    # each deck's fit: a sweep's decks under their codes, a single deck under plain names
+    for suffix, fits in decks:
+        for path in ("even", "odd"):
+            figure(f"xcoef_{path}_plus{suffix}", fits[path]["k"]["+"])
+            figure(f"xcoef_{path}_minus{suffix}", fits[path]["k"]["-"])
+            figure(f"carry_{path}{suffix}", fits[path]["m"])
+            figure(f"fit_rms_{path}_uv{suffix}", fits[path]["first_rms"] * 1e6)
+            figure(f"code_rms_{path}_uv{suffix}", fits[path]["rms"] * 1e6)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("ngspice_cpu_s", usage.ru_utime + usage.ru_stime)
 

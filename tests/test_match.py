@@ -230,12 +230,13 @@ def test_one_visit_a_code_takes_the_parity_sign():
 
 
 def sweep_values(weights, offset=-0.015, k=1.004, m=-0.007, q=3e-5, noise=0.0, extra=None, seed=2,
-                 per_code=1, kick=0.0):
-    """Measures of a sweep over all codes from the transfer equation with a bank of known weights,
-    the previous phase's output and the previous packet; kick (V a unit changed) lands on the odd
-    path's first visit at a new code."""
+                 per_code=1, kick=0.0, codes=None, dac=0.2, drift=0.0):
+    """Measures of a sweep over all codes (or the given codes, in their order) from the transfer
+    equation with a bank of known weights, the previous phase's output and the previous packet; kick
+    (V a unit changed) lands on the odd path's first visit at a new code; dac is b of both paths;
+    drift is a change of the odd path's gain from the first visit to the last, linear in time."""
     generator = np.random.default_rng(seed)
-    visits = match.plan(list(range(32)), per_code=per_code)
+    visits = match.plan(list(range(32)) if codes is None else codes, per_code=per_code)
     values, state, level = {}, {"even": 0.0, "odd": 0.0}, {"even": 0, "odd": 0}
     previous = visits[1].code
     for visit in visits:
@@ -244,12 +245,13 @@ def sweep_values(weights, offset=-0.015, k=1.004, m=-0.007, q=3e-5, noise=0.0, e
         change = 0.0
         if visit.path == "odd":
             gain += offset + float(np.dot(weights, match.bits_of(visit.code)))
+            gain += drift * visit.phase / visits[-1].phase
             gain += (extra or {}).get(visit.code, 0.0) if visit.u != 0 else 0.0
             change = kick * sum(abs(a - b) * 2 ** bit for bit, (a, b) in
                                 enumerate(zip(match.bits_of(visit.code), match.bits_of(previous))))
             previous = visit.code
         c = 1e-3 if visit.sign == "+" else -2e-3
-        state[visit.path] = (-k * state[visit.path] + m * other - 0.2 * gain * visit.u + 0.2 * visit.v
+        state[visit.path] = (-k * state[visit.path] + m * other - dac * gain * visit.u + dac * visit.v
                              + q * level[visit.path] + c + change + generator.normal(0.0, noise))
         level[visit.path] = visit.v
         values[("state", visit.phase)] = state[visit.path]
@@ -304,6 +306,102 @@ def test_settled_fit_needs_two_visits_a_code():
     visits, values = sweep_values([0.001 * 2 ** bit for bit in range(5)])
     with pytest.raises(match.MatchError):
         match.path_gains(visits, values, bits=True, settled=True)
+
+
+def bank_parts(weights, offset, shifts, parts=match.SWEEP_PARTS, extra=None):
+    """Raw mismatch by code of each deck of a split sweep, in %, from known weights (fractions), with
+    each deck off by its shift (in %)."""
+    result = []
+    for shift, codes in zip(shifts, parts):
+        result.append({code: 100 * (offset + float(np.dot(weights, match.bits_of(code)))) + shift
+                       + (extra or {}).get((len(result), code), 0.0) for code in codes})
+    return result
+
+
+def test_joint_bank_recovers_weights_and_the_decks_offset():
+    print("two decks of a split sweep, the second 0.004% above the first: weights, span and offset")
+    weights = [0.00098, 0.00197, 0.00395, 0.0079, 0.0158]
+    bank = match.joint_bank(bank_parts(weights, -0.015, [-0.002, 0.002]))
+    assert bank["weights"] == pytest.approx([100 * w for w in weights], abs=1e-9)
+    assert bank["model"][0] == pytest.approx(-1.5, abs=1e-9)
+    assert bank["model"][31] == pytest.approx(-1.5 + 100 * sum(weights), abs=1e-9)
+    assert bank["offsets"][1] - bank["offsets"][0] == pytest.approx(0.004, abs=1e-9)
+    assert bank["raw"][15] == pytest.approx(bank["model"][15], abs=1e-9)
+    assert sorted(bank["raw"]) == list(range(32))
+    assert bank["residual_max"] < 1e-9
+    low, high, largest, smallest = match.span_and_steps(bank["model"])
+    assert largest == pytest.approx(100 * (weights[4] - sum(weights[:4])), abs=1e-9)
+    assert smallest == pytest.approx(100 * weights[0], abs=1e-9)
+
+
+def test_joint_bank_shows_a_bad_reading_of_either_deck():
+    print("a reading 0.03% off, in the first deck and then in the second: the residual and the raw value show it")
+    weights = [0.001 * 2 ** bit for bit in range(5)]
+    for deck, code in ((0, 9), (1, 24)):
+        bank = match.joint_bank(bank_parts(weights, -0.0155, [0.0, 0.0], extra={(deck, code): 0.03}))
+        assert bank["residual_max"] > 0.02
+        assert bank["raw"][code] - bank["model"][code] > 0.02
+        others = [abs(bank["raw"][c] - bank["model"][c]) for c in range(32) if c != code]
+        assert max(others) < 0.01
+
+
+def test_joint_bank_refuses_decks_it_cannot_join():
+    print("one deck, decks with no common code, a NaN, or codes that leave a bit undetermined")
+    weights = [0.001 * 2 ** bit for bit in range(5)]
+    with pytest.raises(match.MatchError):
+        match.joint_bank(bank_parts(weights, -0.0155, [0.0], parts=[list(range(32))]))
+    with pytest.raises(match.MatchError):
+        match.joint_bank(bank_parts(weights, -0.0155, [0.0, 0.0], parts=[list(range(16)), list(range(16, 32))]))
+    parts = bank_parts(weights, -0.0155, [0.0, 0.0])
+    parts[1][20] = float("nan")
+    with pytest.raises(match.MatchError):
+        match.joint_bank(parts)
+    with pytest.raises(match.MatchError):
+        match.joint_bank(bank_parts(weights, -0.0155, [0.0, 0.0], parts=[[0, 1, 2, 3], [3, 4, 5, 6, 7]]))
+
+
+def test_split_sweep_gives_the_known_step_through_its_two_decks():
+    print("a 0.1% step, a kick of 2 uV a changed unit, two decks with DAC gains 0.02% apart, settled fits")
+    weights = [0.001 * 2 ** bit for bit in range(5)]
+    raw = []
+    for codes, dac in zip(match.SWEEP_PARTS, (0.2, 0.20004)):
+        visits, values = sweep_values(weights, per_code=2, kick=2e-6, codes=codes, dac=dac)
+        even, _, fits = match.path_gains(visits, values, bits=True, settled=True)
+        raw.append(match.mismatches(even, fits["odd"]["raw"]))
+    bank = match.joint_bank(raw)
+    low, high, largest, smallest = match.span_and_steps(bank["model"])
+    print(f"steps {smallest:.6f} to {largest:.6f}%, span {low:.5f} to {high:.5f}%")
+    assert largest == pytest.approx(0.1, abs=1e-5)
+    assert smallest == pytest.approx(0.1, abs=1e-5)
+    # the kick moves the whole curve by about 0.001%, in one deck of all codes as well
+    assert low == pytest.approx(-1.5, abs=0.002)
+    assert high == pytest.approx(1.6, abs=0.002)
+
+
+def split_sweep(parts, **options):
+    """The joint bank model of a sweep run as the given decks, two visits a code, settled fits."""
+    raw = []
+    for codes in parts:
+        visits, values = sweep_values([0.001 * 2 ** bit for bit in range(5)], per_code=2, codes=codes,
+                                      **options)
+        even, _, fits = match.path_gains(visits, values, bits=True, settled=True)
+        raw.append(match.mismatches(even, fits["odd"]["raw"]))
+    return match.joint_bank(raw)
+
+
+def test_decks_up_and_down_cancel_a_gain_drift_after_reset():
+    print("the odd gain drifts by 0.02% over each deck: one deck up and one down keep the 0.1% step")
+    bank = split_sweep(match.SWEEP_PARTS, drift=0.0002)
+    low, high, largest, smallest = match.span_and_steps(bank["model"])
+    print(f"up and down: steps {smallest:.5f} to {largest:.5f}%, residual {bank['residual_max']:.5f}%")
+    assert largest == pytest.approx(0.1, abs=2e-5)
+    assert smallest == pytest.approx(0.1, abs=2e-5)
+    assert bank["residual_max"] > 0.005  # the drift stays visible in the raw readings
+    # both decks up: the drift adds about 0.02% / 17 codes to every step
+    bank = split_sweep((list(range(0, 17)), list(range(15, 32))), drift=0.0002)
+    low, high, largest, smallest = match.span_and_steps(bank["model"])
+    print(f"both up: steps {smallest:.5f} to {largest:.5f}%, residual {bank['residual_max']:.5f}%")
+    assert smallest > 0.1 + 5e-4
 
 
 def test_mismatches_by_code():
