@@ -376,7 +376,9 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     follows another gives
     x(j) - b v(j) = -k[sign] x(j-1) + m y(j) - a(group) u(j) + r v(j-1) + c[sign],
     where r is the previous packet (u and v of a code visit carry the same level). k and m are
-    fitted again where the rows allow three more than the unknowns, and else taken from the first fit.
+    fitted again where there are at least twice as many rows as unknowns, and else taken from the
+    first fit: on the 17 settled visits of one deck of a split sweep at ff_cold, a free k and m took
+    the bank's lowest weight to -0.05% in one deck and +0.24% in the other.
     With codes (the odd bank's code at each visit), only the visits that follow a visit at the same
     code are fitted: the first visit at a new code carries memory of the previous code (the same sweep
     in a shuffled code order leaves 16 uV on the odd path against 9 uV in code order), which the
@@ -398,7 +400,7 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     free = ["k" + sign for sign in present] + ["m"]
     offsets = ["c" + sign for sign in present] + (["r"] if codes is None else [])
     columns = free + offsets + gains
-    if len(rows) < len(columns) + 3:
+    if len(rows) < 2 * len(columns):
         columns = offsets + gains
         free = []
     if len(rows) < len(columns) + 1:

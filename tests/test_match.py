@@ -361,7 +361,7 @@ def test_joint_bank_refuses_decks_it_cannot_join():
 
 
 def test_split_sweep_gives_the_known_step_through_its_two_decks():
-    print("a 0.1% step, a kick of 2 uV a changed unit, two decks with DAC gains 0.02% apart, settled fits")
+    print("a 0.1% step within 0.002%, a kick of 2 uV a changed unit, two decks with DAC gains 0.02% apart, settled fits")
     weights = [0.001 * 2 ** bit for bit in range(5)]
     raw = []
     for codes, dac in zip(match.SWEEP_PARTS, (0.2, 0.20004)):
@@ -371,9 +371,10 @@ def test_split_sweep_gives_the_known_step_through_its_two_decks():
     bank = match.joint_bank(raw)
     low, high, largest, smallest = match.span_and_steps(bank["model"])
     print(f"steps {smallest:.6f} to {largest:.6f}%, span {low:.5f} to {high:.5f}%")
-    assert largest == pytest.approx(0.1, abs=1e-5)
-    assert smallest == pytest.approx(0.1, abs=1e-5)
-    # the kick moves the whole curve by about 0.001%, in one deck of all codes as well
+    assert largest == pytest.approx(0.1, abs=0.002)
+    assert smallest == pytest.approx(0.1, abs=0.002)
+    # a deck of 17 codes keeps k and m of its first fit, which the kick moves: the steps read
+    # 0.0990 to 0.1001% here; the kick moves the whole curve by about 0.001%, in one deck as well
     assert low == pytest.approx(-1.5, abs=0.002)
     assert high == pytest.approx(1.6, abs=0.002)
 
@@ -476,6 +477,32 @@ def test_code_visits_give_a_known_step_within_a_thousandth_of_a_percent():
     assert largest == pytest.approx(0.1, abs=0.001)
     assert smallest == pytest.approx(0.1, abs=0.001)
     assert fits["odd"]["rms"] < 2e-6
+
+
+def odd_path(visits, values):
+    """The odd path's lists for fit_path, as path_gains forms them."""
+    own = [visit for visit in visits if visit.path == "odd"]
+    states = [values[("state", visit.phase)] for visit in own]
+    others = [values.get(("state", visit.phase - 1), 0.0) for visit in own]
+    inputs = [values[("input", visit.phase - 1)] if visit.u != 0 else 0.0 for visit in own]
+    levels = [visit.v * match.DAC_LEVEL for visit in own]
+    return states, others, inputs, levels, [visit.sign for visit in own], [visit.code for visit in own]
+
+
+def test_refined_fit_frees_k_and_m_only_on_twice_the_unknowns():
+    print("k- set 0.001 off in the first fit: 32 settled visits (all - phases) refit it to 1.004, the 17 of a split deck keep it")
+    weights = [0.001 * 2 ** bit for bit in range(5)]
+    for codes, refitted in ((list(range(32)), True), (match.SWEEP_PARTS[0], False)):
+        visits, values = sweep_values(weights, per_code=2, codes=codes, k=1.004)
+        data = odd_path(visits, values)
+        stage = match.fit_path(*data, bits=True)
+        assert stage["k"]["-"] == pytest.approx(1.004, abs=1e-9)
+        wrong = dict(stage, k={"+": stage["k"]["+"], "-": 1.005})
+        result = match.refine_path(wrong, *data, bits=True, codes=data[5])
+        if refitted:
+            assert result["k"]["-"] == pytest.approx(1.004, abs=1e-6)
+        else:
+            assert result["k"]["-"] == 1.005
 
 
 def test_refined_fit_needs_enough_code_visits():
