@@ -103,7 +103,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - found so far: the bank resets and idle far plates as transmission gates took the bank out of the drift (1.1% to 0.1%); the rest is a gain of the - visits that differs from the + visits at ss_cold, not yet traced to its device
      - match bench prints drift_max_pct on each die; match_after at every corner
-     - open: drift 0.127% at ss_cold on the nominal circuit (clean-clone CI run of this code, extracted), 0.105% on sample 4 (schematic); every seeded ss_cold deck refused by the fit's check, with a misfit that grows with the die's mismatch; three attempts and later runs in docs/attempts/match-drift-ss-cold.md; match_after pending
+     - open: drift 0.136% at ss_cold on the nominal circuit (two-deck sweep, clean-clone CI run of commit ee4970f, extracted; 0.127% with one deck), 0.105% on sample 4 (schematic); every seeded ss_cold deck refused by the fit's check, with a misfit that grows with the die's mismatch; three attempts and later runs in docs/attempts/match-drift-ss-cold.md; match_after pending
    * - R14
      - The match bench gave no value on 11 of 32 seeded runs (gmin fallback at ss_hot, DAC gates
        inside the non-overlap gap at ss_cold)
@@ -112,7 +112,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        by each path's own phase through a break-before-make decode (benches/match.sp); the bench is
        a plain deck that includes the schedule that rione/match.py writes
      - every figure at every corner and seed; tests/test_match.py (homotopy refusal, DAC gate check)
-     - every run at tt, ss_hot and ff_cold and every nominal run gave every figure (clean-clone CI run of this code, extracted); at ss_cold the 8 seeded corner decks are refused by the fit's own check (32 to 299 uV rms), which is the open case of R13, not a failure to run
+     - every run at tt, ss_hot and ff_cold and every nominal run gave every figure (clean-clone CI run of commit ee4970f, extracted); at ss_cold the 8 seeded corner decks are refused by the fit's own check (32 to 299 uV rms), which is the open case of R13, not a failure to run
    * - R15
      - The trim step sits on its limit (fitted 0.1009-0.1020%); span_lo -1.463% at ss_cold; the
        bench's scatter on one step about 0.002%
@@ -121,7 +121,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        its attenuation is set by a whole idle unit; the match fit is refined on the code visits
        alone, where the residual is about 1 uV
      - trim rows; bank_step on the drawn bank; tests/test_match.py (a known 0.1% step within 0.001%)
-     - bank_step 0.0997-0.0999% at every corner on the extracted bank (signoff/trimbank.toml); a known 0.1% step reads within 0.001% (tests/test_match.py), and within 1e-5% under a code-change kick with two visits a code (same file); the nominal 32-code sweeps (two visits a code, the second fitted) leave 10-13 uV on the odd path, and trim_step reads 0.105 to 0.131% (clean-clone CI run of this code, extracted), while held-code decks read the largest carries at 0.0973 and 0.0974% at tt; pending, three attempts in docs/attempts/trim-step-extracted.md
+     - bank_step 0.0997-0.0999% at every corner on the extracted bank (signoff/trimbank.toml); a known 0.1% step reads within 0.001% (tests/test_match.py), within 1e-5% under a code-change kick with two visits a code in one deck, and within 0.002% through the two decks of a split sweep (same file); the nominal 32-code sweeps, two decks side by side (codes 0-16 up, 31-15 down) joined by one bank model, leave 10-17 uV on the odd path and read trim_step at 0.1015 to 0.1035% (clean-clone CI run of commit ee4970f, extracted; 0.105 to 0.131% with one deck), while held-code decks read the largest carries at 0.0973 and 0.0974% at tt; pending, three attempts in docs/attempts/trim-step-extracted.md
    * - R16
      - References came from ideal 0 ohm sources in four benches
      - medium
@@ -141,7 +141,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        longest benches' time steps and solver options checked against the runs they replaced, and
        the short configurations run beside the long one; no row, corner or sample dropped
      - make test prints each configuration's wall time and the CPU time
-     - at the limit, not inside it: two clean-clone .ci/run of this code took 3452 s and 3767 s on 8 cores (23804 s and 25442 s of CPU; signoff/rione.toml 3407 s and 3722 s wall; README), against 5534 s before; listed in signoff/pending (ci_time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search and 32-code sweep side by side, and the drawn cells, block benches and unit tests beside signoff/rione.toml (docs/notes/ci-time-step-and-bypass.md)
+     - inside the limit or at it as the machine's speed goes: two clean-clone .ci/run of the same decks took 2774 s (commit d42cbd3, 20515 s of CPU) and 3673 s (commit ee4970f, 26949 s of CPU; signoff/rione.toml 2744 s and 3638 s wall; README), against 5534 s before the first cuts; listed in signoff/pending (ci_time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search beside the 32-code sweep, whose two decks run side by side (docs/notes/ci-time-split-sweep.md), and the drawn cells, block benches and unit tests beside signoff/rione.toml (docs/notes/ci-time-step-and-bypass.md)
    * - R19
      - Trim rows were measured at 27 C and 1.8 V at every corner
      - high
@@ -154,7 +154,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - high
      - see R18; the model takes OTA figures from its own transfer decks (model not built)
      - make test prints the CPU time
-     - open: without the model the clean-clone .ci/run of this code took 3452 s on 8 cores and 23804 s of CPU (6.6 core-hours; R18); the model's block simulations (36 runs, twice each) are not built, so the budget that has to hold them is not known yet
+     - open: without the model the clean-clone .ci/run takes 20515 to 26949 s of CPU (5.7 to 7.5 core-hours; R18), already the budget's 6-7 core-hours; the model's block simulations (36 runs, twice each) are not built, and the CI time that has to hold them is not found yet
    * - R21
      - Step window and centre tolerance conflict; the centre leaned on a -0.034% parasitic (the odd
        banks held their half unit)
@@ -162,7 +162,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - the odd banks' half unit is idle, so the paths match at code 15.5 by unit counts; joint
        budget per corner in docs/design.md
      - trim rows; caps_centre on the drawn array
-     - centre at code 15.27 (tt) to 14.44 (ss_cold), mean step 0.0965-0.0977%, on the nominal extracted first resonator (clean-clone CI run of this code), so trim_low misses (-1.410 to -1.489%); the cause of the offset is not found yet (docs/attempts/trim-span-extracted.md)
+     - centre at code 15.15-15.20 (tt, ss_hot, ff_cold) and 14.39 (ss_cold), mean step 0.0978-0.0983%, on the nominal extracted first resonator (two-deck sweeps, clean-clone CI run of commit ee4970f), so trim_low misses (-1.414 to -1.488%); the cause of the offset is not found yet (docs/attempts/trim-span-extracted.md)
    * - R22
      - Circuit faults planted in drawn cells move no row
      - medium

@@ -153,20 +153,22 @@ within +-0.005%.
 The measured span, step and centre of the modulator's first resonator at each corner are the match
 bench's (README table, extracted). The margin left for the centre is a few thousandths of a percent,
 so any systematic even/odd offset shows directly in trim_low or trim_high. Measured in the loop
-(nominal circuit, 32-code sweeps of the clean-clone CI run of this code, extracted):
+(nominal circuit, 32-code sweeps in two decks of the clean-clone CI run of commit ee4970f,
+extracted):
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| mean step, (span_hi - span_lo)/31 (%) | 0.0975 | 0.0977 | 0.0975 | 0.0965 |
-| centre (code) | 15.27 | 14.44 | 15.26 | 15.06 |
-| centre offset, (centre - 15.5) x mean step (%) | -0.022 | -0.104 | -0.024 | -0.043 |
-| 15.5 x mean step - 1.5 - abs(centre offset) (%) | -0.011 | -0.090 | -0.013 | -0.048 |
+| mean step, (span_hi - span_lo)/31 (%) | 0.0979 | 0.0983 | 0.0978 | 0.0979 |
+| centre (code) | 15.20 | 14.39 | 15.20 | 15.15 |
+| centre offset, (centre - 15.5) x mean step (%) | -0.029 | -0.109 | -0.029 | -0.034 |
+| 15.5 x mean step - 1.5 - abs(centre offset) (%) | -0.012 | -0.086 | -0.012 | -0.017 |
 
-The mean step is 0.4-0.6% above the prediction at tt and ss, 0.4% below it at ff_cold; the centre's
-offset (up to a whole code at ss_cold) is what leaves trim_low short. The sweep's own scatter on a
-step is about 0.01% (odd-path visits at 10-13 uV rms), ten times the 0.001% that the plan asks of
-the bench, so its largest step (0.105-0.131%) is not yet a reading of the bank: held-code decks read
-the 15 to 16 and 7 to 8 carries at 0.0973 and 0.0974% at tt (docs/attempts/trim-step-extracted.md).
+The mean step is 0.8-1.3% above the prediction at every corner; the centre's offset (more than a
+whole code at ss_cold) is what leaves trim_low short. The sweep's own scatter on a reading is about
+0.03% about the bank model (odd-path visits at 10-17 uV rms), so its largest step (0.1015-0.1035%,
+the lowest bit's weight) is not yet a reading of the bank at the 0.001% that the plan asks of the
+bench: held-code decks read the 15 to 16 and 7 to 8 carries at 0.0973 and 0.0974% at tt
+(docs/attempts/trim-step-extracted.md).
 
 ## Known hazards
 

@@ -44,3 +44,8 @@ nominal circuit's 32-code deck at ss_cold leaves 3 uV: it grows with the die's m
 mode that moves with the input and turns into a differential error through the die's mismatch
 would do that, and OTA1's common mode is the row that misses at ss_cold (cmfb_ota1); that link is
 a reading of these runs, not a measured cause.
+
+In the clean-clone CI run of commit ee4970f, whose nominal sweep runs as two decks side by side
+(docs/notes/ci-time-split-sweep.md), the nominal circuit at ss_cold reads 0.059% after trim and a
+drift of 0.136% with the code held; the 8 seeded corner decks are refused as before (31.5 to 299 uV
+rms), the seeded searches at 27 C being the same decks as before.

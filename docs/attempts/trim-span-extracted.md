@@ -24,3 +24,8 @@ attempt 2), in the clean-clone CI run of this code: code 0 at -1.489, -1.410, -1
 and code 31 at +1.534, +1.618, +1.534 and +1.538% (tt, ss_cold, ss_hot, ff_cold), mean step 0.0965
 to 0.0977%, centre at code 15.27, 14.44, 15.26 and 15.06. The centre's offset is still what leaves
 trim_low short; the row stays pending with these figures.
+
+With the two-deck sweep (docs/notes/ci-time-split-sweep.md), clean-clone CI run of commit ee4970f:
+code 0 at -1.488, -1.414, -1.488 and -1.483% and code 31 at +1.546, +1.633, +1.545 and +1.551% (tt,
+ss_cold, ss_hot, ff_cold), mean step 0.0978 to 0.0983%, centre at code 15.20, 14.39, 15.20 and
+15.15. The centre's offset still leaves trim_low short; the row stays pending with these figures.

@@ -33,3 +33,11 @@ Diagnosis (scratch decks, tt, extracted first resonator, nominal circuit):
 With a scatter of 10 uV on one visit, a weight is known to about 0.01% of G, ten times the 0.001%
 that a step needs. The row stays pending with its best figures (attempt 2) until the odd path's
 remaining memory is found; the held-code decks above are its best direct reading of the carries.
+
+Measured again after the sweep became two decks side by side (codes 0 to 16 upward, 31 to 15
+downward, one bank model over both, k and m of each deck's code-visit fit taken from its first fit;
+docs/notes/ci-time-split-sweep.md), in the clean-clone CI run of commit ee4970f: step_max 0.1016,
+0.1027, 0.1015 and 0.1035% (tt, ss_cold, ss_hot, ff_cold), each the bank's lowest bit weight, and
+step_min 0.091 to 0.093%. This is a change of the measurement, not an attempt on the circuit: the
+largest step now reads within 0.0035% of the limit at every corner, the raw readings still scatter
+by about 0.03% about the model, and the row stays pending.
