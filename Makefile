@@ -15,8 +15,9 @@ DRAWN := ota1 res1_caps trimbank
 GDS := $(DRAWN:%=build/gds/%.gds)
 BENCH ?= mod
 CORNER ?= tt
+RUN ?= build/signoff/rione
 
-.PHONY: all venv layout plots test signoff unit blocks pending demo sim crossed clean
+.PHONY: all venv layout plots test signoff unit blocks pending demo sim crossed datasheet clean
 
 all: venv layout
 
@@ -108,6 +109,10 @@ crossed: venv layout
 demo: venv layout
 	signoff sim signoff/rione.toml mod --corner tt --samples 0 --out build/demo/run
 	$(BIN)/python -m rione.plots spectrum build/demo/run/spec/mod/tt build/demo/spectrum.png "extracted first resonator, tt, make demo"
+
+# Datasheet from a finished sign-off run: make datasheet RUN=build/signoff/rione
+datasheet: venv
+	$(BIN)/python -m rione.datasheet $(RUN) docs
 
 clean:
 	rm -rf build
