@@ -35,6 +35,14 @@ its .ic or from 0 V with uic, and at this crossing the extracted OTA's start is 
 settle bench, which runs the same extracted OTA from its own start, settles in 5.4 ns there. It
 stays listed in signoff/pending (crossed_stab_ff_hot_low_supply) until the bench starts there.
 
+A scratch copy of that run's deck with the transient started from an operating point (the .ic
+values held during the operating point, no uic) starts at this crossing and reads pm1 76.55 deg and
+pm2 85.68 deg, with no stepping, singular matrix or time-step message in its log (ngspice by hand
+on the deck of `signoff sim sweeps/crossed.toml stab --corner ff_hot_low_supply`). The same change
+at tt reads pm1 76.87 against 76.91 deg, but leaves OTA2's output common mode 27.2 mV from vcm at the
+step (3.6 mV with uic), so the phase margin check withholds pm2 there: the operating-point start is
+not taken into the bench, and the crossing stays listed.
+
 The stab bench at ss_cold_high_supply and ff_hot_low_supply was run again after its saturation check
 moved to bias replicas (docs/notes/stab-extracted-ota1-probes.md); the figures above are from that
 second run. No crossing was added as a row: every block that ran met its rule, and the crossings stay
