@@ -36,8 +36,9 @@ bank's step; the drift stays in the raw readings. Each deck runs 89 periods, 363
 and ss_cold (five ngspice threads on the machine), where the one 149-period deck would take about
 630 s at the 4.2 s a period of a seeded search deck run the same way.
 
-First cut, refused: both decks upward (codes 0-16 and 15-31). At tt it agreed with the one deck
-(offset between the decks -0.003%), but at ss_cold the decks sat 0.13% apart and the bit model
+First cut, refused: both decks upward (codes 0-16 and 15-31), run by `signoff sim signoff/rione.toml
+match --corner C --samples 0`. At tt it agreed with the one deck (offset between the decks
+-0.003%), but at ss_cold the decks sat 0.13% apart and the bit model
 left 0.077% at a reading: step_min -0.021% (trim_monotonic missed) and step_max 0.230%. The
 ss_cold readings drift with the time since reset (the drift of R13, pending at ss_cold), and a
 deck that reads codes 15-31 early takes a different share of it than one deck that reads them
