@@ -141,7 +141,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        longest benches' time steps and solver options checked against the runs they replaced, and
        the short configurations run beside the long one; no row, corner or sample dropped
      - make test prints each configuration's wall time and the CPU time
-     - inside the limit or at it as the machine's speed goes: two clean-clone .ci/run of the same decks took 2774 s (commit d42cbd3, 20515 s of CPU) and 3673 s (commit ee4970f, 26949 s of CPU; signoff/rione.toml 2744 s and 3638 s wall; README), against 5534 s before the first cuts; listed in signoff/pending (ci_time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search beside the 32-code sweep, whose two decks run side by side (docs/notes/ci-time-split-sweep.md), and the drawn cells, block benches and unit tests beside signoff/rione.toml (docs/notes/ci-time-step-and-bypass.md)
+     - inside the limit or at it as the machine's speed goes: three clean-clone .ci/run of the same decks took 2774 s (commit d42cbd3, 20515 s of CPU), 3673 s (commit ee4970f, 26949 s of CPU) and 3564 s (commit 36199ed, 26770 s of CPU; signoff/rione.toml 2744 s and 3638 s wall; README), against 5534 s before the first cuts; listed in signoff/pending (ci_time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search beside the 32-code sweep, whose two decks run side by side (docs/notes/ci-time-split-sweep.md), and the drawn cells, block benches and unit tests beside signoff/rione.toml (docs/notes/ci-time-step-and-bypass.md)
    * - R19
      - Trim rows were measured at 27 C and 1.8 V at every corner
      - high

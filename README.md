@@ -119,7 +119,9 @@ run beside signoff/rione.toml, whose benches take most of the time. On 8 cores t
 `.ci/run` of the same decks took 2774 s (46.2 minutes; make test 2744 s, 20515 s of CPU in all,
 signoff/rione.toml 2744 s wall and 19183 s of CPU; commit d42cbd3) and 3673 s (61.2 minutes; make
 test 3637 s, 26949 s of CPU, signoff/rione.toml 3638 s wall and 25199 s of CPU; commit ee4970f, the
-figures above): the same work took 31% more CPU on the second run. signoff/ota1.toml took 255 and
+figures above): the same work took 31% more CPU on the second run. A third, of commit 36199ed
+(the same decks, every figure the same), took 3564 s (59.4 minutes; make test 3517 s, 26770 s of
+CPU, signoff/rione.toml 3517 s wall and 25007 s of CPU). signoff/ota1.toml took 255 and
 319 s, res1_caps.toml 21 and 25 s, trimbank.toml 19 and 29 s. CI ends inside the 60-minute limit
 or at it, as the machine's speed goes, and far from the 30-minute aim (listed in signoff/pending as
 ci_time).
