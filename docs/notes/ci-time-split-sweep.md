@@ -83,8 +83,8 @@ trim_monotonic stay met.
 ## Time
 On 8 cores, the clean-clone .ci/run took 2774 s (make test 2744 s, 20515 s of CPU) on d42cbd3 and
 3673 s (make test 3637 s, 26949 s of CPU) on ee4970f, whose benches run the same decks: the same
-work took 31% more CPU on the second run, and 3564 s (26770 s of CPU) on 36199ed, as the two runs of e6e5b3f's code differed by 8%. The
-nominal runs now take 467 to 497 s (d42cbd3) and 620 to 681 s (ee4970f) under a full machine,
+work took 31% more CPU on the second run (the two runs of e6e5b3f's code differed by 8%). A third
+run, of 36199ed, took 3564 s (26770 s of CPU). The nominal runs now take 467 to 497 s (d42cbd3) and 620 to 681 s (ee4970f) under a full machine,
 against 773 to 830 s with one deck. The machine's
 own speed sets whether a run ends inside the 60 minutes: the runs' sum is about 19000 to 25000 s of
 CPU for signoff/rione.toml, which 8 cores cannot finish in much under 2400 to 3200 s.
