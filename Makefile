@@ -17,7 +17,7 @@ BENCH ?= mod
 CORNER ?= tt
 RUN ?= build/signoff/rione
 
-.PHONY: all venv layout plots test signoff unit blocks pending demo sim crossed datasheet clean
+.PHONY: all venv layout plots test signoff unit blocks pending demo sim crossed datasheet sweep clean
 
 all: venv layout
 
@@ -113,6 +113,10 @@ demo: venv layout
 # Datasheet from a finished sign-off run: make datasheet RUN=build/signoff/rione
 datasheet: venv
 	$(BIN)/python -m rione.datasheet $(RUN) docs
+
+# The model's SNDR against input level from a finished sign-off run: make sweep RUN=build/signoff/rione
+sweep: venv
+	$(BIN)/python -m rione.sweep $(RUN) docs
 
 clean:
 	rm -rf build

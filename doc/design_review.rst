@@ -3,7 +3,8 @@ Design review findings
 
 The findings R1 to R12 come from the review of the plan, held before any circuit existed; R13 to R18
 from the review of the whole modulator at typical; R19 to R23 from the review of the work on corners,
-layout and the model. Each row gives the failing case, its severity, the fix or the reason for none,
+layout and the model; R24 to R28 from the review of the corners-and-layout work; R29 to R33 from the
+review of the plan that fills the model from the match bench; R34 and R35 from the first runs of that model. Each row gives the failing case, its severity, the fix or the reason for none,
 the bench, row or test that covers it, and its state today. A state names the run that made it and
 whether the figure comes from the model, the schematic or the extracted layout.
 
@@ -176,3 +177,95 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - crossings run once by make crossed (sweeps/crossed.toml), recorded in docs/crossed.md
      - docs/crossed.md
      - six crossings run; one bench start failed (docs/crossed.md); no crossing kept as a row
+   * - R24
+     - A model bench that simulated the first resonator's transfers again on every die would add
+       10000-18000 s of CPU to CI
+     - high
+     - the match bench's transfers on each die fill the model in the same run (rione/fill.py), and
+       the model's rows take match figures; its short decks (rione/blocks.py) and the model itself
+       are its own share of a run, printed as model_cpu_s
+     - model rows on every die; make test's CPU
+     - built; figures in the README table (STATE_R24)
+   * - R25
+     - The locked stretch row caps_ratio was printed by no run
+     - low
+     - a reason in the locked row, so signoff measures it on the capacitor deck
+     - signoff run signoff/res1_caps.toml
+     - STATE_R25
+   * - R26
+     - The loop's step reading cannot resolve the step window (bit 0 at 0.1015-0.1035% where the
+       drawn bank steps 0.0997-0.0999%)
+     - high
+     - resolve a step to better than 0.001% on the extracted resonator, shown by a known step
+       through the same deck
+     - trim_step
+     - open: trim_step pending with three attempts (docs/attempts/trim-step-extracted.md); the fourth
+       attempt waits until every part of the specification is built
+   * - R27
+     - The extracted loop centres at code 15.15-15.20 where the unit counts give 15.5
+     - high
+     - trace the +0.03% that the odd path carries and remove it, or re-centre the replica
+     - trim_low
+     - open: trim_low pending with three attempts (docs/attempts/trim-span-extracted.md); the fourth
+       attempt waits until every part of the specification is built
+   * - R28
+     - Bottom-plate sampling switches nearly off at ss_cold: a plate kicked to 1.35 V is still
+       1.8-2.5 mV above vcm at the sampling instant
+     - high
+     - a switch that conducts over the whole kick (transmission gate, or a gate above vdd within
+       the 2.08 V rule); each plate's error printed by the match bench
+     - match_after, drift_max_pct and the model rows at ss_cold; cmfb_ota1 at ss_cold
+     - open: every seeded ss_cold corner deck is still refused, so match_after, image_after and sndr
+       stand pending at ss_cold; the fourth attempt waits until every part is built
+   * - R29
+     - CI passes 60 minutes on the slower machine once the model is added
+     - high
+     - OTA1's settling and the sampling skew read inside the match decks; the pm_ota2 fault on a
+       row at tt alone (one stab run, not four); rows run longest first; no row, corner, sample or
+       code dropped
+     - make test's wall and CPU time, clean clone
+     - STATE_R29
+   * - R30
+     - agree would start last in signoff's queue
+     - medium
+     - locked rows reordered longest run first: nominal match, agree, mod, startup, seeded match,
+       stab, settle
+     - the run folders' times in the CI log
+     - done in the locked file (copied into signoff/)
+   * - R31
+     - A smaller seeded search breaks its own fit
+     - medium
+     - the seeded search keeps its twelve codes
+     - tests/test_match.py
+     - done: SEEDED_SEARCH holds 0, 31 and 11-20
+   * - R32
+     - A row pending at one corner leaves its other corners ungated
+     - high
+     - project rows on the same figure and limit, with the same samples, at the corners that give
+       values: match_after_met_corners, image_after_met_corners, sndr_met_corners,
+       cmfb_ota1_met_corners (signoff/rione.toml)
+     - those rows in CI
+     - STATE_R32
+   * - R33
+     - The model's code was not measured at the corner
+     - high
+     - the model's production trim runs right after the 27 C search; the corner deck holds the
+       match code, the model's code and 16; one tie rule (nearest 16, then lower) in both choices
+     - model_code beside trim_code on each die; tests/test_match.py (ties)
+     - built; STATE_R33
+   * - R34
+     - The match decks do not resolve each path's -x(n) coefficient, to which the model's image is
+       very sensitive: on seed 1 at tt, k of 1.0061 and 1.0034 from one deck gave -54.8 dBc after trim
+     - medium
+     - the model takes k + m of each path (what the memory segment sets) and their mean for both
+       paths; a segment that drives the paths to states in quadrature would read the difference
+     - kept_even and kept_odd printed beside model_k1 on every die
+     - open: a difference of k between the paths is not in the model (docs/notes/model-kept-state-per-path.md)
+   * - R35
+     - The quantizer's comparators trip about 31 mV inside their +-100 mV thresholds (+68.5 and
+       -68.5 mV at tt): each strobe kicks the shared threshold ladder, whose taps hold 100 fF
+     - medium
+     - none in this landing: a tap bypass of about 1 pF, or a tap of each comparator's own, would
+       restore the thresholds; the model carries the measured offsets, so its SNDR rows include them
+     - the model's comparator deck on every die (model_off_high_mv, model_off_low_mv)
+     - open: docs/notes/comparator-trip-inside-threshold.md

@@ -11,11 +11,12 @@ import shutil
 import sys
 import tempfile
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
 
+from rione import model, spectrum
 from rione.modpost import TONE_HZ
 from rione.waveform import WaveformError, read_table
 
@@ -37,6 +38,18 @@ CODES = 32
 WEIGHTS = [f"weight_b{bit}_pct" for bit in range(BITS)]
 FIGURE_SIZE = (6, 3.2)
 DPI = 100
+
+# the model's rows and curves
+MODEL_FIGURES = ("match.image_after_dbc", "match.image_before_dbc", "match.sndr_db")
+MODEL_FILE = "model.json"
+MODEL_TONE_HZ = 8.1875e6
+MODEL_RECORD = 8192
+MODEL_LEVEL_DBFS = -6.0
+MODEL_PRINTED = {"image_after_dbc": "image_after", "image_before_dbc": "image_before", "sndr_db": "sndr",
+                 "sndr_level_dbfs": "sndr_level", "model_code": "model_code", "trim_code": "trim_code"}
+PRINTED_TOLERANCE = 0.01
+NOISE_WORDS = "the model's noise is an estimate from .noise (ngspice has no periodic noise analysis)"
+BENCH_ERROR = re.compile(r"^match: (?!running\b)(.+)$", re.M)
 VERDICTS = {
     "PASS": "every check passed",
     "OPEN": "all that failed is on the pending list, signoff/pending",
@@ -472,7 +485,7 @@ def build_lines(run, rows, corners, values, report):
         name, bench = row["name"], bench_of(row)
         entries = values.get(name, [])
         stated = stated_corners(row, corners)
-        source = source_of(run, bench, words[bench])
+        source = "model" if row.get("figure") in MODEL_FIGURES else source_of(run, bench, words[bench])
         verdict, reason, pending = judged(row, report, bool(entries))
         ran = (run / "spec" / bench).is_dir() or bool(words[bench])
         if not row.get("samples"):
@@ -614,6 +627,254 @@ def read_settling(run, corners):
     return traces, left_out
 
 
+@dataclass
+class Die:
+    """One die's model, from its match run's model.json."""
+
+    corner: str
+    sample: int | None
+    seed: str
+    vdd: float
+    temp: float
+    parameters_trim: model.Parameters
+    parameters_corner: dict
+    image_by_code: list
+    model_code: int
+    trim_code: int
+    image_before: float
+    image_after: float
+    sndr: float
+    sndr_level: float
+    sndr_by_level: list
+    estimated: list
+
+    @property
+    def name(self):
+        return die_name(self.corner, self.sample)
+
+
+def die_name(corner, sample):
+    """A die as values.csv names it: the corner for the nominal die, else 'CORNER sample N'."""
+    return corner if sample is None else f"{corner} sample {sample}"
+
+
+def die_folder(run, corner, sample):
+    return Path(run) / "spec" / "match" / (corner if sample is None else f"{corner}_sample_{sample}")
+
+
+def json_number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+        raise DatasheetError(f"{where} is not a number: {value!r}")
+    return float(value)
+
+
+def json_finite(value, where):
+    value = json_number(value, where)
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where} is not finite: {value!r}")
+    return value
+
+
+def json_code(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < CODES:
+        raise DatasheetError(f"{where} is not a trim code 0..{CODES - 1}: {value!r}")
+    return value
+
+
+def parameters_from_dict(values, where):
+    """rione.model.Parameters from a model.json entry; every field present, pairs as lists.
+
+    The one place that turns JSON into Parameters: Parameters.from_dict takes its place once the model has it.
+    """
+    default = model.Parameters()
+    names = {item.name for item in fields(model.Parameters)}
+    if not isinstance(values, dict) or set(values) != names:
+        given = set(values) if isinstance(values, dict) else set()
+        raise DatasheetError(f"{where}: fields missing {sorted(names - given)}, unknown {sorted(given - names)}")
+    for name, value in values.items():
+        expected = getattr(default, name)
+        if isinstance(expected, tuple):
+            if not isinstance(value, list) or len(value) != len(expected):
+                raise DatasheetError(f"{where}.{name} is not a list of {len(expected)} numbers: {value!r}")
+            for index, part in enumerate(value):
+                json_number(part, f"{where}.{name}[{index}]")
+        else:
+            json_number(value, f"{where}.{name}")
+    return model.Parameters(**{name: tuple(value) if isinstance(value, list) else value
+                               for name, value in values.items()})
+
+
+def read_model(folder, corner, sample, conditions):
+    """The Die of a match run folder's model.json; a missing file, key or number is an error.
+
+    conditions is the corner of the limits file: model.json must name the same corner, supply and
+    temperature, and a seed for a sampled die only.
+    """
+    path = Path(folder) / MODEL_FILE
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path} is not JSON: {error}") from None
+    keys = ["corner", "seed", "vdd", "temp", "parameters_trim", "parameters_corner", "image_by_code_dbc",
+            "model_code", "trim_code", "image_before_dbc", "image_after_dbc", "sndr_db", "sndr_level_dbfs",
+            "sndr_by_level", "estimated"]
+    if not isinstance(data, dict) or any(key not in data for key in keys):
+        given = set(data) if isinstance(data, dict) else set()
+        raise DatasheetError(f"{path} has no {', '.join(key for key in keys if key not in given)}")
+
+    # the die and its conditions
+    if data["corner"] != corner:
+        raise DatasheetError(f"{path}: corner {data['corner']!r}, the folder is of {corner}")
+    seed = data["seed"]
+    if not isinstance(seed, str) or (seed == "") != (sample is None):
+        raise DatasheetError(f"{path}: seed {seed!r} for the {'nominal die' if sample is None else 'sample'}")
+    vdd, temp = json_finite(data["vdd"], f"{path}: vdd"), json_finite(data["temp"], f"{path}: temp")
+    if not (math.isclose(vdd, conditions["vdd"], abs_tol=1e-9) and math.isclose(temp, conditions["temp"], abs_tol=1e-9)):
+        raise DatasheetError(f"{path}: {vdd:g} V, {temp:g} C, the corner {corner} is at "
+                             f"{conditions['vdd']:g} V, {conditions['temp']:g} C")
+
+    # parameters and codes
+    model_code = json_code(data["model_code"], f"{path}: model_code")
+    trim_code = json_code(data["trim_code"], f"{path}: trim_code")
+    trim = parameters_from_dict(data["parameters_trim"], f"{path}: parameters_trim")
+    by_corner = data["parameters_corner"]
+    if not isinstance(by_corner, dict) or str(model_code) not in by_corner:
+        raise DatasheetError(f"{path}: parameters_corner has no entry for the model code {model_code}")
+    at_corner = {}
+    for key, values in by_corner.items():
+        if not re.fullmatch(r"\d+", key) or int(key) >= CODES:
+            raise DatasheetError(f"{path}: parameters_corner key {key!r} is not a trim code")
+        at_corner[int(key)] = parameters_from_dict(values, f"{path}: parameters_corner.{key}")
+    images = data["image_by_code_dbc"]
+    if not isinstance(images, dict) or set(images) != {str(code) for code in range(CODES)}:
+        raise DatasheetError(f"{path}: image_by_code_dbc does not hold the codes 0..{CODES - 1}")
+    image_by_code = [json_finite(images[str(code)], f"{path}: image_by_code_dbc.{code}") for code in range(CODES)]
+
+    # SNDR against level
+    curve = data["sndr_by_level"]
+    if not isinstance(curve, list) or len(curve) < 2 or not all(isinstance(pair, list) and len(pair) == 2
+                                                                for pair in curve):
+        raise DatasheetError(f"{path}: sndr_by_level is not a list of [level, sndr] pairs")
+    curve = [(json_finite(level, f"{path}: sndr_by_level level"), json_finite(value, f"{path}: sndr_by_level sndr"))
+             for level, value in curve]
+    if any(later[0] <= earlier[0] for earlier, later in zip(curve, curve[1:])):
+        raise DatasheetError(f"{path}: sndr_by_level's levels do not rise")
+    estimated = data["estimated"]
+    if not isinstance(estimated, list) or not all(isinstance(words, str) for words in estimated):
+        raise DatasheetError(f"{path}: estimated is not a list of words")
+
+    return Die(corner, sample, seed, vdd, temp, trim, at_corner, image_by_code, model_code, trim_code,
+               json_finite(data["image_before_dbc"], f"{path}: image_before_dbc"),
+               json_finite(data["image_after_dbc"], f"{path}: image_after_dbc"),
+               json_finite(data["sndr_db"], f"{path}: sndr_db"),
+               json_finite(data["sndr_level_dbfs"], f"{path}: sndr_level_dbfs"), curve, estimated)
+
+
+def model_layout(rows, corners):
+    """Corners and sample count of the model's rows, those of match.sndr_db."""
+    for row in rows:
+        if row.get("figure") == "match.sndr_db":
+            return stated_corners(row, corners), row.get("samples", 0)
+    raise DatasheetError("the limits have no row of match.sndr_db")
+
+
+def log_text(folder):
+    return "\n".join((folder / name).read_text(errors="replace") for name in LOGS if (folder / name).is_file())
+
+
+def model_dies(run, rows, corners):
+    """Every die's model in the order of the corners, nominal die first, and the dies left out with why.
+
+    A die is left out when its run folder is missing, its match run printed an error, or it wrote no
+    model.json; a model.json that cannot be read, or that its log contradicts, is an error.
+    """
+    by_name = {corner["name"]: corner for corner in corners}
+    names, samples = model_layout(rows, corners)
+    dies, left_out = [], []
+    for corner in names:
+        for sample in [None, *range(1, samples + 1)]:
+            folder = die_folder(run, corner, sample)
+            if not folder.is_dir():
+                left_out.append((corner, sample, "no run folder"))
+                continue
+            text = log_text(folder)
+            errors = BENCH_ERROR.findall(text)
+            if errors:
+                left_out.append((corner, sample, f"the match run failed: {errors[-1].strip()}"))
+                continue
+            if not (folder / MODEL_FILE).is_file():
+                last = [line.strip() for line in text.splitlines() if line.strip()]
+                ending = f"; its log ends with '{last[-1]}'" if last else "; it left no log"
+                left_out.append((corner, sample, f"the match run wrote no {MODEL_FILE}{ending}"))
+                continue
+            die = read_model(folder, corner, sample, by_name[corner])
+
+            # what the bench printed must be what it wrote
+            printed = {}
+            for log in LOGS:
+                if (folder / log).is_file():
+                    printed |= log_figures(folder / log, MODEL_PRINTED)
+            for key, value in printed.items():
+                if abs(value - getattr(die, MODEL_PRINTED[key])) > PRINTED_TOLERANCE:
+                    raise DatasheetError(f"{folder / MODEL_FILE}: {key} is {getattr(die, MODEL_PRINTED[key]):g}, "
+                                         f"but the run printed {value:g}")
+            dies.append(die)
+    return dies, left_out
+
+
+def worst_die(dies):
+    """The die of lowest SNDR; of equals, the first in the order of the corners. None with no dies."""
+    return min(dies, key=lambda die: die.sndr) if dies else None
+
+
+def nominal_die(dies):
+    return next((die for die in dies if die.corner == TYPICAL and die.sample is None), None)
+
+
+def model_record(die, level_dbfs, count=MODEL_RECORD):
+    """The model's bitstream of a die at its corner and its model code, the warm-up dropped."""
+    tone = model.Sine(10 ** (level_dbfs / 20), MODEL_TONE_HZ)
+    v, _, _ = model.run(die.parameters_corner[die.model_code], tone, count + model.WARM_UP, code=die.model_code)
+    return v[model.WARM_UP:]
+
+
+def model_extremes(dies, attribute):
+    """(lowest, highest) die by an attribute; of equals, the first in the order of the corners."""
+    low = min(dies, key=lambda die: getattr(die, attribute))
+    high = max(dies, key=lambda die: getattr(die, attribute))
+    return low, high
+
+
+def die_list(dies):
+    """Dies (corner, sample) in words, runs of samples joined: 'tt, tt samples 3 to 8'."""
+    parts, corner, run = [], None, []
+
+    def close():
+        if run:
+            parts.append(f"{corner} sample {run[0]}" if len(run) == 1 else f"{corner} samples {run[0]} to {run[-1]}")
+
+    for where, sample in dies:
+        if sample is None or where != corner or not run or sample != run[-1] + 1:
+            close()
+            corner, run = where, []
+        if sample is None:
+            parts.append(where)
+        else:
+            run.append(sample)
+    close()
+    return ", ".join(parts)
+
+
+def grouped_reasons(left_out):
+    """'dies: reason; dies: reason' from (corner, sample, reason), each die once, in order."""
+    grouped = {}
+    for corner, sample, why in left_out:
+        grouped.setdefault(why, []).append((corner, sample))
+    return "; ".join(f"{die_list(dies)}: {why}" for why, dies in grouped.items())
+
+
 def pyplot():
     import matplotlib
     matplotlib.use("Agg")
@@ -674,6 +935,76 @@ def settle_plot(traces, times, target):
     axis.set_title("First resonator's OTA: settling of the largest step to 0.2%", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def model_spectrum(die, level_dbfs=MODEL_LEVEL_DBFS):
+    """Frequency (Hz), spectrum (dBFS) of a Hann-windowed model record, its SNDR (dB) and image (dBc)."""
+    v = model_record(die, level_dbfs)
+    window = np.hanning(v.size)
+    amplitude = 2 * np.abs(np.fft.rfft(v * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(v.size, 1 / spectrum.FS)
+    # an empty bin is drawn at -240 dBFS rather than -inf
+    floor = 1e-12
+    return (frequency, 20 * np.log10(np.maximum(amplitude, floor)), float(spectrum.sndr_db(v, MODEL_TONE_HZ)),
+            float(model.image_dbc(v, MODEL_TONE_HZ)))
+
+
+def model_spectrum_plot(frequency, power, target):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    axis.axvspan(7.6, 8.4, color="0.9", linewidth=0)
+    axis.plot(frequency / 1e6, power, linewidth=0.6)
+    axis.set_xlim(0, spectrum.FS / 2e6)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dBFS (Hann)")
+    axis.set_title("Model after trim, nominal die at tt, -6 dBFS at 8.1875 MHz", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def model_sndr_plot(curves, rows, target):
+    """curves: label -> [(level dBFS, SNDR dB)]; the SNDR limits dotted."""
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    for index, (label, curve) in enumerate(curves.items()):
+        levels, values = zip(*curve)
+        axis.plot(levels, values, linestyle=["-", "--"][index % 2], marker="o", markersize=2.5, linewidth=1,
+                  label=label)
+    for row in rows:
+        if row.get("figure") == "match.sndr_db" and "min" in row:
+            axis.axhline(row["min"], color="0.4", linestyle=":" if not row.get("stretch") else "-.", linewidth=1)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR in 7.6-8.4 MHz (dB)")
+    axis.set_title("Model: SNDR against input level", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def model_image_plot(die, target):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    axis.plot(range(CODES), die.image_by_code, marker="o", markersize=2.5, linewidth=1)
+    axis.axvline(die.model_code, color="0.4", linestyle=":", linewidth=1, label=f"model's code {die.model_code}")
+    if die.trim_code != die.model_code:
+        axis.axvline(die.trim_code, color="0.4", linestyle="--", linewidth=1, label=f"bench's code {die.trim_code}")
+    axis.set_xlim(0, CODES - 1)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("image (dBc)")
+    axis.set_title("Model at 27 C, 1.8 V: image against trim code, nominal die at tt", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=8)
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
@@ -859,14 +1190,105 @@ def plots_section(context):
     else:
         out += ["No layout picture is in docs/plots (`make plots` draws them).", ""]
 
-    out += ["### Model curves", ""]
-    if context["model_built"]:
-        out += ["The model bench has run, and its rows are in the figures table; this generator does not "
-                "draw its curves yet.", ""]
+    out += model_curves_section(context)
+    return out
+
+
+def model_cell(die, attribute):
+    text = fmt(getattr(die, attribute))
+    return text + (f" at {fmt(die.sndr_level)} dBFS" if attribute == "sndr" else "")
+
+
+def model_figures_section(context):
+    dies, left_out, rows = context["dies"], context["dies_left"], context["rows"]
+    command, run_text = context["command"], context["run_text"]
+    total = len(dies) + len(left_out)
+    out = ["### The model over every die", "",
+           "image_after, image_before and sndr are figures of the behavioural model (rione/model.py), not of "
+           f"the transistors. On each die (the nominal circuit and each seed, at each corner) the match bench of "
+           f"`{command}` fills the model from its own charge transfers of the first resonator "
+           f"({context['sources']['match']}) and from short comparator, clkgen, OTA and .noise decks, trims it "
+           "by the production procedure at 27 C and 1.8 V, and writes the model's figures at the corner to "
+           f"spec/match/CORNER[_sample_N]/{MODEL_FILE} in the run folder {run_text}; this table reads those "
+           "files. Minimum and maximum are taken over every corner and seed, with the die that gave them; "
+           "typical is the nominal die at tt. SNDR is the peak over input level, with the level of the peak. "
+           f"{NOISE_WORDS[0].upper() + NOISE_WORDS[1:]}.", ""]
+    if not dies:
+        out += [f"No die of the run has a model, so the table is left out: {grouped_reasons(left_out)}.", ""]
+        return out
+    nominal = nominal_die(dies)
+    attributes = {"match.image_after_dbc": ("image_after", "dBc"), "match.image_before_dbc": ("image_before", "dBc"),
+                  "match.sndr_db": ("sndr", "dB")}
+    lines = []
+    for figure, (attribute, unit) in attributes.items():
+        named = [row for row in rows if row.get("figure") == figure]
+        if not named:
+            continue
+        low, high = model_extremes(dies, attribute)
+        limits = "; ".join(limit_text(row) + (" (stretch)" if row.get("stretch") and ("min" in row or "max" in row)
+                                              else "") for row in named)
+        typical = model_cell(nominal, attribute) if nominal else f"{NO_VALUE} (nominal die at tt left out)"
+        lines.append([", ".join(row["name"] for row in named), limits, f"{model_cell(low, attribute)} ({low.name})",
+                      typical, f"{model_cell(high, attribute)} ({high.name})", unit,
+                      f"{len(dies)} of {total}", "model"])
+    out += [table(["Row", "Limit", "Min", "Typical (tt, nominal die)", "Max", "Unit", "Dies", "From"], lines), ""]
+    if left_out:
+        out += [f"Dies left out of this table, with the reason: {grouped_reasons(left_out)}.", ""]
     else:
-        out += ["The model bench is not built, so its curves are not there yet: the spectrum after trim "
-                "on an 8192-sample record, SNDR against input level, and image against trim code. Nothing "
-                "else stands in for them here.", ""]
+        out += [f"Every die of the run ({total}) has its model.", ""]
+    return out
+
+
+def model_image_section(context):
+    drawn, left = context["drawn"], context["left"]
+    out = ["### The model's image against trim code", ""]
+    if "model_image" not in drawn:
+        return out + [f"The model's image against trim code is left out: {left['model']}.", ""]
+    die = context["nominal"]
+    out += [f"![Image against trim code, model](plots/{drawn['model_image']})", "",
+            "Image of the tone against the trim code from the model at 27 C and 1.8 V, not from the transistors: "
+            f"image_by_code_dbc of spec/match/tt/{MODEL_FILE} (the nominal die at tt) from `{context['command']}`, "
+            f"run folder {context['run_text']}. It is the production procedure (rione/trim.py) on the model's "
+            f"bitstream at each code, {MODEL_RECORD} samples, a -6 dBFS tone at {MODEL_TONE_HZ / 1e6:g} MHz. The "
+            f"model chose code {die.model_code}; the match bench's search on the transistors chose code "
+            f"{die.trim_code}. The trim transfer above is the transistors' (the nominal circuit's sweep); this "
+            f"curve is the model's. {NOISE_WORDS[0].upper() + NOISE_WORDS[1:]}.", ""]
+    return out
+
+
+def model_curves_section(context):
+    drawn, left, command, run_text = context["drawn"], context["left"], context["command"], context["run_text"]
+    out = ["### Model curves", ""]
+    estimated = "; ".join(context["nominal"].estimated) if context["nominal"] else ""
+    marked = f" {MODEL_FILE} also marks as estimated: {estimated}." if estimated else ""
+    if "model_spectrum" in drawn:
+        die, (sndr, image) = context["nominal"], context["model_spectrum"]
+        out += [f"![Spectrum after trim, model](plots/{drawn['model_spectrum']})", "",
+                f"Spectrum after trim from the model, not from the transistors: the nominal die at tt ({die.vdd:g} V, "
+                f"{die.temp:g} C), its parameters at tt with the model's code {die.model_code} (parameters_corner "
+                f"of spec/match/tt/{MODEL_FILE} from `{command}`, run folder {run_text}), a "
+                f"{MODEL_LEVEL_DBFS:g} dBFS tone at {MODEL_TONE_HZ / 1e6:g} MHz, an {MODEL_RECORD}-sample Hann "
+                f"record after {model.WARM_UP} warm-up samples, run through rione.model.run by this generator. "
+                f"SNDR {fmt(sndr)} dB in 7.6-8.4 MHz (shaded), image {fmt(image)} dBc. "
+                f"{NOISE_WORDS[0].upper() + NOISE_WORDS[1:]}.{marked}", ""]
+    else:
+        out += [f"The model's spectrum after trim is left out: {left['model']}.", ""]
+    if "model_sndr" in drawn:
+        worst = context["worst"]
+        shown = [f"spec/match/{die_folder(Path(), die.corner, die.sample).name}/{MODEL_FILE} ({words})"
+                 for die, words in context["sndr_curves"]]
+        out += [f"![SNDR against input level, model](plots/{drawn['model_sndr']})", "",
+                f"SNDR in 7.6-8.4 MHz against input level from the model, not from the transistors: sndr_by_level "
+                f"of {' and '.join(shown)}, from `{command}`, run folder {run_text}; each die at its corner's "
+                f"supply and temperature and its model code, an {MODEL_RECORD}-sample Hann record, tone at "
+                f"{MODEL_TONE_HZ / 1e6:g} MHz. The worst die is the one of lowest peak SNDR in the run, "
+                f"{worst.name}. The limit is dotted, the stretch limit dash-dotted. "
+                f"{NOISE_WORDS[0].upper() + NOISE_WORDS[1:]}. `make sweep` draws the same curves in 1 dB steps "
+                "(docs/sweep-sndr.md).", ""]
+        if left.get("model_sndr"):
+            out += [f"Left out of the SNDR plot: {left['model_sndr']}.", ""]
+    else:
+        out += [f"The model's SNDR against input level is left out: {left['model']}.", ""]
     return out
 
 
@@ -892,7 +1314,9 @@ def render(context):
     # trim, figures, plots
     out += trim_section(context["lines"], context["transfers"], context["printed"], context["left_out"],
                         command, run_text, context["sources"]["match"], context["drawn"].get("trim"))
+    out += model_image_section(context)
     out += figures_section(context["lines"], context["corners"], command, run_text, report)
+    out += model_figures_section(context)
     out += plots_section(context)
     return "\n".join(out).rstrip() + "\n"
 
@@ -914,8 +1338,8 @@ def generate(run, out):
     times = {corner: line.values[corner] for line in lines if line.row.get("figure") == "settle.ts_ns"
              for corner in line.values}
     layouts = sorted((ROOT / "docs" / "plots").glob("layout_*.png"))
-    model_built = (run / "spec" / "model").is_dir() or any(bench_of(row) == "model" and row["name"] in values
-                                                            for row in rows)
+    dies, dies_left = model_dies(run, rows, corners)
+    nominal, worst = nominal_die(dies), worst_die(dies)
     left = {}
     if traces and settle_left:
         left["settle"] = "; ".join(f"{corner}: {why}" for corner, why in settle_left.items())
@@ -924,6 +1348,16 @@ def generate(run, out):
     spectrum_folder = run / "spec" / "mod" / TYPICAL
     if not (spectrum_folder / "bitstream.txt").is_file():
         left["spectrum"] = f"spec/mod/{TYPICAL} holds no bitstream.txt"
+    if nominal is None:
+        why = next((why for corner, sample, why in dies_left if (corner, sample) == (TYPICAL, None)), "no model")
+        left["model"] = f"the nominal die at {TYPICAL} has no model ({why})"
+        if worst is not None:
+            left["model_sndr"] = left["model"]
+    sndr_curves = [(die, words) for die, words in [(nominal, f"the nominal die at {TYPICAL}"),
+                                                   (worst, f"{worst.name if worst else ''}, the worst die")]
+                   if die is not None]
+    if len(sndr_curves) == 2 and worst is nominal:
+        sndr_curves = [(nominal, f"the nominal die at {TYPICAL}, also the worst die")]
 
     # plots, into a scratch folder first
     out.mkdir(parents=True, exist_ok=True)
@@ -946,10 +1380,26 @@ def generate(run, out):
         if traces:
             settle_plot(traces, times, scratch / "datasheet_settle.png")
             drawn["settle"] = "datasheet_settle.png"
+
+        # model curves
+        model_spectrum_stats = None
+        if nominal is not None:
+            frequency, power, sndr, image = model_spectrum(nominal)
+            model_spectrum_plot(frequency, power, scratch / "datasheet_model_spectrum.png")
+            drawn["model_spectrum"] = "datasheet_model_spectrum.png"
+            model_spectrum_stats = (sndr, image)
+            model_image_plot(nominal, scratch / "datasheet_model_image.png")
+            drawn["model_image"] = "datasheet_model_image.png"
+        if sndr_curves:
+            model_sndr_plot({f"{die.name}, code {die.model_code}": die.sndr_by_level for die, _ in sndr_curves},
+                            rows, scratch / "datasheet_model_sndr.png")
+            drawn["model_sndr"] = "datasheet_model_sndr.png"
         text = render({"command": command, "run_text": run_text, "report": report, "pins": pins,
                        "corners": corners, "lines": lines, "transfers": transfers, "printed": printed,
                        "left_out": left_out, "sources": sources, "drawn": drawn, "left": left,
-                       "layouts": layouts, "out": out, "model_built": model_built,
+                       "layouts": layouts, "out": out, "rows": rows, "dies": dies, "dies_left": dies_left,
+                       "nominal": nominal, "worst": worst, "sndr_curves": sndr_curves,
+                       "model_spectrum": model_spectrum_stats,
                        "mod_code": mod_trim_code(run, pins)})
         (scratch / "datasheet.md").write_text(text)
 

@@ -1,15 +1,19 @@
 # First resonator path match
 
+import json
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from rione import fill
 
 PERIOD = 31.25e-9
 CLOCK_DELAY = 2e-9
@@ -42,9 +46,14 @@ DRIFT_VISITS = 30
 # from the previous packet; its state swings stay within 0.2 V, where the transfer is linear
 MEMORY_SEGMENT = [(1, -1), (0, 0), (-1, 1), (0, 0)]
 INPUT_LEVEL = 1.0  # V differential, the DAC level
+SETTLE_STEP = 0.05  # V, the least output step a transfer read for settling takes
 BITS = 5
 FIT_LIMIT_UV = 200.0
 REFINED_LIMIT_UV = 20.0  # a tenth of a step at the code visits
+
+
+# CPU seconds of each ngspice run, by the thread that ran it
+CPU = {}
 
 
 class MatchError(RuntimeError):
@@ -186,7 +195,21 @@ def conditions_text(header, netlist, root, trim_conditions):
     return "\n".join(lines) + "\n"
 
 
-def schedule_text(visits, first=RESET_EDGES):
+def edge_phases(visits):
+    """Phases whose sampling edges the deck reads: every phase after the memory segment."""
+    start = 2 * (WARM_VISITS + len(MEMORY_SEGMENT))
+    last = max(visit.phase for visit in visits)
+    return list(range(start, last))
+
+
+def settle_phases(visits):
+    """The memory segment's phases, read for OTA1's settling: its first two and its fourth and fifth
+    move the output by 0.2-0.4 V (one path's state to the other's), the others by about nothing."""
+    start = 2 * WARM_VISITS
+    return [visit.phase for visit in visits if visit.phase - start in (0, 1, 3, 4)]
+
+
+def schedule_text(visits, first=RESET_EDGES, vdd=1.8):
     """Sources, measures and the transient of one condition, for benches/match.sp."""
     def start_of(index):
         return phase_start(index, first)
@@ -244,17 +267,36 @@ def schedule_text(visits, first=RESET_EDGES):
         lines.append(f".meas tran signed_{k} find v({signed}) at={middle:.6e}")
         lines.append(f".meas tran up_{k} find v(u{main}) at={middle:.6e}")
         lines.append(f".meas tran down_{k} find v(d{main}) at={middle:.6e}")
+    # sampling instants: the falling edge of each phase's advanced copy (oa ends the even path's
+    # sampling, ea the odd path's)
+    lines += ["", "* sampling edges and OTA1's settling, for the model"]
+    for k in edge_phases(visits):
+        advanced = "oa" if k % 2 == 1 else "ea"
+        lines.append(f".meas tran fall{advanced}_{k} when v({advanced})={vdd / 2:.4f} fall=1 td={start_of(k):.6e}")
+    for k in settle_phases(visits):
+        for index, offset in enumerate(fill.SETTLE_TIMES):
+            for side in ("p", "n"):
+                lines.append(f".meas tran settle{side}_{k}_{index} find v(x1{side}) at={start_of(k) + offset:.6e}")
     lines += ["", f".tran 100p {stop:.6e} 0 1n uic", ""]
     return "\n".join(lines)
 
 
-MEASURE = re.compile(r"^\s*(statep|staten|inputp|inputn|main|signed|up|down)_(\d+)\s*=\s*(\S+)")
+MEASURE = re.compile(r"^\s*(statep|staten|inputp|inputn|main|signed|up|down|fallea|falloa)_(\d+)\s*=\s*(\S+)")
+SETTLE = re.compile(r"^\s*settle(p|n)_(\d+)_(\d+)\s*=\s*(\S+)")
 
 
 def read_measures(log_text):
     """The deck's measures by kind and phase index; differential state and input from their sides."""
     values = {}
     for line in log_text.splitlines():
+        found = SETTLE.match(line)
+        if found:
+            try:
+                number = float(found.group(4))
+            except ValueError:
+                raise MatchError(f"measure line is not a number: {line.strip()}") from None
+            values[("settle" + found.group(1), int(found.group(2)), int(found.group(3)))] = number
+            continue
         found = MEASURE.match(line)
         if found:
             try:
@@ -289,6 +331,43 @@ def check_phases(visits, values, vdd):
         if held != wanted:
             raise MatchError(f"phase {visit.phase} ({visit.path}) wants DAC level {visit.v}, but its gates "
                              f"read up {gates[0]:.3f} V, down {gates[1]:.3f} V")
+
+
+def deck_dynamics(visits, values):
+    """OTA1's settling (tau and slew rate, median over the memory segment's steps) and the odd path's
+    sampling skew, from one deck's measures."""
+    falls = {}
+    for k in edge_phases(visits):
+        name = "falloa" if k % 2 == 1 else "fallea"
+        if (name, k) not in values:
+            raise MatchError(f"no sampling edge measured in phase {k}")
+        falls.setdefault(name, []).append(values[(name, k)])
+    taus, slews = [], []
+    for k in settle_phases(visits):
+        if ("state", k) not in values or ("state", k - 1) not in values:
+            raise MatchError(f"no state at the end of phase {k} or the one before")
+        if abs(values[("state", k)] - values[("state", k - 1)]) < SETTLE_STEP:
+            continue
+        samples = []
+        for index in range(len(fill.SETTLE_TIMES)):
+            pair = [values.get((f"settle{side}", k, index)) for side in ("p", "n")]
+            if None in pair:
+                raise MatchError(f"settling sample {index} of phase {k} is missing")
+            samples.append(pair[0] - pair[1])
+        try:
+            tau, slew = fill.settling(fill.SETTLE_TIMES, samples, values[("state", k)])
+        except fill.FillError as error:
+            raise MatchError(f"settling of phase {k}: {error}") from None
+        taus.append(tau)
+        slews.append(slew)
+    if len(taus) < 2:
+        raise MatchError(f"{len(taus)} transfers of the memory segment step by {SETTLE_STEP * 1e3:g} mV or more: "
+                         "two are needed to read settling")
+    try:
+        skew = fill.skew(falls.get("falloa", []), falls.get("fallea", []))
+    except fill.FillError as error:
+        raise MatchError(f"sampling skew: {error}") from None
+    return {"tau1": float(np.median(taus)), "slew1": float(np.median(slews)), "skew": skew}
 
 
 def bits_of(code):
@@ -517,10 +596,15 @@ def bank_mismatches(even, odd_fit):
 
 
 def best_code(mismatches):
-    """The code of least |mismatch|; a tie goes to the lower code."""
+    """The code of least |mismatch|; of equal ones, the code nearest 16, then the lower code.
+
+    The model's production trim (rione.trim.choose) breaks its ties by the same rule.
+    """
     if not mismatches:
         raise MatchError("no code measured")
-    return min(sorted(mismatches), key=lambda code: abs(mismatches[code]))
+    least = min(abs(value) for value in mismatches.values())
+    tied = [code for code in mismatches if abs(mismatches[code]) <= least]
+    return min(tied, key=lambda code: (abs(code - DEFAULT_CODE), code))
 
 
 def joint_bank(parts):
@@ -594,10 +678,14 @@ def simulate(name, text, folder, deck=None):
     log = run / f"{name}.log"
     print(f"match: running {name}", file=sys.stderr, flush=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=run, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    spent = CPU.setdefault(threading.get_ident(), [])
+    spent.append(usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MatchError(f"ngspice failed on {deck} in {run} (exit {done.returncode}); see {log}")
+    if process.returncode != 0:
+        raise MatchError(f"ngspice failed on {deck} in {run} (exit {process.returncode}); see {log}")
     for pattern in ("Error", "Timestep too small", "failed", "stepping"):
         if re.search(rf"\b{pattern}", text):
             raise MatchError(f"{log} reports '{pattern}'")
@@ -630,12 +718,14 @@ def run_deck(name, visits, conditions, trim_conditions, bits=False, settled=Fals
     prepare_folder(run)
     (run / "conditions.sp").write_text(conditions_text(conditions["header"], conditions["netlist"],
                                                        conditions["root"], trim_conditions))
-    text = simulate(name, schedule_text(visits, first), conditions["folder"],
+    vdd = 1.8 if trim_conditions else conditions["vdd"]
+    text = simulate(name, schedule_text(visits, first, vdd), conditions["folder"],
                     deck=Path(conditions["root"]) / "benches" / "match.sp")
     values = read_measures(text)
-    vdd = 1.8 if trim_conditions else conditions["vdd"]
     check_phases(visits, values, vdd)
     even, odd, fits = path_gains(visits, values, bits, settled)
+    fits["dynamics"] = deck_dynamics(visits, values)
+    fits["gain_even"] = float(np.mean(list(even.values())))
     for path in ("even", "odd"):
         if fits[path]["first_rms"] * 1e6 > FIT_LIMIT_UV:
             raise MatchError(f"{name}: {path} path fit leaves {fits[path]['first_rms'] * 1e6:.1f} uV rms")
@@ -705,46 +795,90 @@ def sweep(name, conditions, trim_conditions):
     return bank, [(f"_codes{part[0]}_{part[-1]}", fits) for part, (_, _, fits) in zip(SWEEP_PARTS, decks)]
 
 
+def block_figures(conditions, trim_conditions):
+    """The model's short decks on this die (comparators, OTA2, the .noise estimate) and their CPU."""
+    from rione import blocks
+
+    runs = CPU.setdefault(threading.get_ident(), [])
+    before = len(runs)
+    figures = {}
+    for measure in (blocks.comparator_offsets, blocks.ota2_transfer, blocks.noise_estimate):
+        figures.update(measure(conditions, trim_conditions))
+    try:
+        fill.check_blocks(figures)
+    except fill.FillError as error:
+        raise MatchError(str(error)) from None
+    return figures, sum(runs[before:])
+
+
+def model_parameters(fits, mismatch, blocks):
+    """The model's parameters of one condition from a deck's fits; a refused fit gives none."""
+    dynamics = fits["dynamics"]
+    try:
+        return fill.parameters(fits["even"], fits["odd"], fits["gain_even"], mismatch, blocks,
+                               (dynamics["tau1"], dynamics["slew1"]), dynamics["skew"])
+    except fill.FillError as error:
+        raise MatchError(f"model: {error}") from None
+
+
+def held_codes(*codes):
+    """The codes a corner deck holds, each once; two at least, since its fit compares codes."""
+    held = list(dict.fromkeys(codes))
+    if len(held) < 2:
+        held.append(DEFAULT_CODE - 1 if held[0] == DEFAULT_CODE else DEFAULT_CODE)
+    return held
+
+
 def main():
     conditions = environment()
     same = at_trim_conditions(conditions)
+    pool = ThreadPoolExecutor(3)
 
     # search at 27 C and 1.8 V on this die: the bank's bit model from both ends and the codes about
     # the centre, one visit a code, which chooses the code; at tt on the nominal circuit, where the
     # search is also the corner and gives the span and the steps, the sweep over every code
-    # (elsewhere the corner's own sweep gives them, R19)
+    # (elsewhere the corner's own sweep gives them, R19); the model's short decks at 27 C beside it
     def search():
-        return run_deck("search", plan(SEEDED_SEARCH, per_code=1), conditions, True, bits=True)
+        even, odd, fits = run_deck("search", plan(SEEDED_SEARCH, per_code=1), conditions, True, bits=True)
+        return bank_mismatches(even, fits["odd"]), fits
 
+    blocks_trim = pool.submit(block_figures, conditions, True)
+    blocks_corner = None if same else pool.submit(block_figures, conditions, False)
     bank = None
     if not conditions["seeded"] and same:
         bank, decks = sweep("search", conditions, True)
-        searched = bank["model"]
+        searched, search_fits = bank["model"], decks[0][1]
     elif not conditions["seeded"]:
         # on the nominal circuit away from tt, the corner's sweep needs no code from the search: the
         # search and the sweep's decks run side by side
-        with ThreadPoolExecutor(2) as pool:
-            searching = pool.submit(search)
-            sweeping = pool.submit(sweep, "corner_all", conditions, False)
-        even, _, fits = searching.result()
-        bank, decks = sweeping.result()
-        searched = bank_mismatches(even, fits["odd"])
+        searching = pool.submit(search)
+        bank, decks = sweep("corner_all", conditions, False)
+        searched, search_fits = searching.result()
     else:
-        even, _, fits = search()
-        decks = [("", fits)]
-        searched = bank_mismatches(even, fits["odd"])
+        searched, search_fits = search()
+        decks = [("", search_fits)]
     chosen = best_code(searched)
 
-    # the held code and the default code at the corner's own supply and temperature; on the nominal
-    # circuit all 32 codes there, which give the span and the steps
+    # the model at 27 C and 1.8 V on this die, and its production trim on all 32 codes
+    blocks_at_trim, blocks_cpu = blocks_trim.result()
+    start = time.process_time()
+    trim_parameters = model_parameters(search_fits, searched, blocks_at_trim)
+    try:
+        model_code, image_table = fill.production_trim(trim_parameters)
+    except fill.FillError as error:
+        raise MatchError(str(error)) from None
+    model_cpu = time.process_time() - start
+
+    # the match code, the model's code and the default code at the corner's own supply and
+    # temperature; on the nominal circuit all 32 codes there, which give the span and the steps
     if bank is not None:
-        corner = bank["model"]
+        corner, corner_fits = bank["model"], decks[0][1]
     elif same:
-        corner = searched
+        corner, corner_fits = searched, search_fits
     else:
-        held = [chosen, DEFAULT_CODE] if chosen != DEFAULT_CODE else [DEFAULT_CODE, DEFAULT_CODE - 1]
-        even, odd, fits = run_deck("corner_held", plan(held, per_code=4), conditions, False)
-        decks = [("", fits)]
+        held = held_codes(chosen, model_code, DEFAULT_CODE)
+        even, odd, corner_fits = run_deck("corner_held", plan(held, per_code=4), conditions, False)
+        decks = [("", corner_fits)]
         corner = mismatches(even, odd)
     figure("mis_after_pct", abs(corner[chosen]))
     figure("mis_before_pct", abs(corner[DEFAULT_CODE]))
@@ -770,7 +904,46 @@ def main():
         for code in SEEDED_SEARCH:
             figure(f"search_code{code}_pct", searched[code])
     figure("trim_code", chosen)
-    # each deck's fit: a sweep's decks under their codes, a single deck under plain names
+    figure("model_code", model_code)
+
+    # the model at the corner, at each code measured there
+    if blocks_corner is None:
+        blocks_at_corner = blocks_at_trim
+    else:
+        blocks_at_corner, corner_cpu = blocks_corner.result()
+        blocks_cpu += corner_cpu
+    pool.shutdown()
+    start = time.process_time()
+    by_code = {code: model_parameters(corner_fits, corner[code], blocks_at_corner)
+               for code in sorted({chosen, model_code, DEFAULT_CODE})}
+    try:
+        results = fill.corner_figures(by_code, DEFAULT_CODE, model_code)
+    except fill.FillError as error:
+        raise MatchError(str(error)) from None
+    model_cpu += time.process_time() - start
+    figure("image_before_dbc", results["image_before_dbc"])
+    figure("image_after_dbc", results["image_after_dbc"])
+    figure("sndr_db", results["sndr_db"])
+    figure("sndr_level_dbfs", results["sndr_level_dbfs"])
+    write_model(conditions, trim_parameters, by_code, image_table, chosen, model_code, results)
+
+    # the model's parameters at the corner (model code) and each deck's fit
+    used = by_code[model_code]
+    figure("model_gain_even", used.ain[0] / used.adac[0])
+    figure("model_k1", used.k1[0])
+    for path in ("even", "odd"):
+        fitted = corner_fits[path]
+        figure(f"kept_{path}", 0.5 * (fitted["k"]["+"] + fitted["k"]["-"]) + fitted["m"])
+    figure("model_tau1_ns", used.tau1 * 1e9)
+    figure("model_slew1_v_per_ns", used.slew1 * 1e-9)
+    figure("model_skew_ps", used.skew[1] * 1e12)
+    figure("model_skew_trim_ps", trim_parameters.skew[1] * 1e12)
+    figure("model_off_high_mv", used.off_high * 1e3)
+    figure("model_off_low_mv", used.off_low * 1e3)
+    figure("model_tau2_ns", used.tau2 * 1e9)
+    figure("model_slew2_v_per_ns", used.slew2 * 1e-9)
+    figure("model_noise1_uv", used.noise1 * 1e6)
+    figure("model_noise2_uv", used.noise2 * 1e6)
     for suffix, fits in decks:
         for path in ("even", "odd"):
             figure(f"xcoef_{path}_plus{suffix}", fits[path]["k"]["+"])
@@ -778,8 +951,21 @@ def main():
             figure(f"carry_{path}{suffix}", fits[path]["m"])
             figure(f"fit_rms_{path}_uv{suffix}", fits[path]["first_rms"] * 1e6)
             figure(f"code_rms_{path}_uv{suffix}", fits[path]["rms"] * 1e6)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("ngspice_cpu_s", usage.ru_utime + usage.ru_stime)
+    figure("model_cpu_s", model_cpu + blocks_cpu)
+    figure("ngspice_cpu_s", sum(sum(runs) for runs in CPU.values()))
+
+
+def write_model(conditions, trim_parameters, by_code, image_table, chosen, model_code, results):
+    """model.json in the run folder: the model of this die, for the datasheet and make sweep."""
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", "").strip(),
+              "vdd": conditions["vdd"], "temp": conditions["temp"],
+              "parameters_trim": trim_parameters.to_dict(),
+              "parameters_corner": {str(code): params.to_dict() for code, params in by_code.items()},
+              "image_by_code_dbc": {str(code): float(value) for code, value in image_table.items()},
+              "model_code": model_code, "trim_code": chosen,
+              "estimated": list(fill.ESTIMATED)}
+    record.update(results)
+    (conditions["folder"] / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

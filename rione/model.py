@@ -1,7 +1,7 @@
 # Behavioural model
 
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 
@@ -46,6 +46,19 @@ class Parameters:
     # kT/C and OTA noise a transfer adds, V rms: an estimate from .noise, not a transient noise run
     noise1: float = 0.0  # first resonator, V rms
     noise2: float = 0.0  # second resonator, V rms
+
+    def to_dict(self):
+        """Plain numbers and lists, for JSON."""
+        return {name: list(value) if isinstance(value, tuple) else value
+                for name, value in asdict(self).items()}
+
+    @classmethod
+    def from_dict(cls, values):
+        """The inverse of to_dict; an unknown or missing field is an error."""
+        names = {item.name for item in fields(cls)}
+        if set(values) != names:
+            raise ValueError(f"parameters differ in fields: {sorted(set(values) ^ names)}")
+        return cls(**{name: tuple(value) if isinstance(value, list) else value for name, value in values.items()})
 
 
 # ideal loop: bank out, so both paths have the same input gain at every code

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rione import match
+from rione import match, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -111,11 +111,15 @@ def test_mismatch_known_values_and_sign():
 
 
 def test_best_code_picks_least_magnitude_in_both_orders():
-    print("least |mismatch| wins whichever code holds it")
+    print("least |mismatch| wins whichever code holds it; of equal ones the code nearest 16, then the lower, "
+          "as the model's production trim chooses")
     assert match.best_code({3: 0.02, 4: -0.01}) == 4
     assert match.best_code({3: -0.01, 4: 0.02}) == 3
-    assert match.best_code({5: 0.03, 6: -0.03}) == 5
-    assert match.best_code({6: -0.03, 5: 0.03}) == 5
+    assert match.best_code({5: 0.03, 6: -0.03}) == 6
+    assert match.best_code({6: -0.03, 5: 0.03}) == 6
+    assert match.best_code({15: 0.03, 17: -0.03, 20: 0.5}) == 15
+    assert match.best_code({17: -0.03, 15: 0.03}) == 15
+    assert trim.choose({15: -70.0, 17: -70.0}) == match.best_code({15: 0.03, 17: -0.03}) == 15
     with pytest.raises(match.MatchError):
         match.best_code({})
 
@@ -513,3 +517,50 @@ def test_refined_fit_needs_enough_code_visits():
     stage = {"b": 0.2, "k": {"+": 1.0, "-": 1.0}, "m": 0.0, "rms": 1e-6}
     with pytest.raises(match.MatchError):
         match.refine_path(stage, states, states, inputs, levels, ["+", "-"] * 7, [0] * 12 + [5, 6])
+
+
+def synthetic_dynamics(visits, tau=1.2e-9, skew=4e-12, steps=(0.2, -0.4, 0.0, 0.4, -0.2)):
+    """Measures of a deck whose memory segment steps by steps and settles with tau, edges skewed."""
+    values = {}
+    for k in range(max(visit.phase for visit in visits) + 1):
+        values[("state", k)] = 0.0
+    start = 2 * match.WARM_VISITS
+    level = 0.0
+    for offset, step in enumerate(steps):
+        k = start + offset
+        values[("state", k - 1)] = level
+        final = level + step
+        values[("state", k)] = final
+        for index, time in enumerate(match.fill.SETTLE_TIMES):
+            rest = step * np.exp(-max(time - 2e-9, 0.0) / tau)
+            values[("settlep", k, index)] = 0.9 + (final - rest) / 2
+            values[("settlen", k, index)] = 0.9 - (final - rest) / 2
+        level = final
+    for k in match.edge_phases(visits):
+        fall = match.phase_start(k + 1) - 0.5e-9 + (skew if k % 2 == 0 else 0.0)
+        values[("falloa" if k % 2 == 1 else "fallea", k)] = fall
+    return values
+
+
+def test_deck_dynamics_reads_settling_and_skew():
+    print("memory segment steps of 0.2-0.4 V settling with tau 1.2 ns, odd edges 4 ps late: tau within 2%, "
+          "skew 4 ps; the step of about nothing is passed over; a missing edge or sample fails")
+    visits = match.plan([5, 6], per_code=4)
+    values = synthetic_dynamics(visits)
+    found = match.deck_dynamics(visits, values)
+    print(found)
+    assert found["tau1"] == pytest.approx(1.2e-9, rel=0.02)
+    assert found["skew"] == pytest.approx(4e-12, abs=1e-15)
+    early = match.deck_dynamics(visits, synthetic_dynamics(visits, skew=-4e-12))
+    assert early["skew"] == pytest.approx(-4e-12, abs=1e-15)
+    broken = dict(values)
+    del broken[("fallea", match.edge_phases(visits)[0])]
+    with pytest.raises(match.MatchError):
+        match.deck_dynamics(visits, broken)
+    broken = dict(values)
+    del broken[("settlep", match.settle_phases(visits)[0], 3)]
+    with pytest.raises(match.MatchError):
+        match.deck_dynamics(visits, broken)
+    flat = synthetic_dynamics(visits, steps=(0.2, 0.0, 0.0, 0.0, 0.0))
+    with pytest.raises(match.MatchError):
+        match.deck_dynamics(visits, flat)

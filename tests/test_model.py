@@ -40,11 +40,11 @@ def test_gain_mismatch_image():
     # the loop's own noise at fs/2 - f, -85 to -95 dBc with no mismatch, moves a single record's image
     # by up to 1.1 dB at -66 dBc and 1.4 dB at -72 dBc; the mean over four tone phases of 16384 samples
     # stays within 0.6 dB
-    print("odd input gain 0.1% high: image 20 log10(0.0005) = -66.0 dBc within 1 dB; 0.2%: 6.0 dB higher")
+    print("odd input gain 0.1% high: image 20 log10(0.0005) = -66.0 dBc within 0.5 dB; 0.2%: 6.0 dB higher")
     low = image_mean(replace(IDEAL, ain=(model.A1, model.A1 * 1.001)), TONE)
     high = image_mean(replace(IDEAL, ain=(model.A1, model.A1 * 1.002)), TONE)
     print(f"0.1%: {low:.2f} dBc, 0.2%: {high:.2f} dBc")
-    assert low == pytest.approx(20 * math.log10(0.0005), abs=1.0)
+    assert low == pytest.approx(20 * math.log10(0.0005), abs=0.5)
     assert high - low == pytest.approx(6.02, abs=1.0)
 
 
@@ -166,3 +166,14 @@ def test_ideal_peak_sndr_and_finite_gain():
     print(f"k = 0.998: {finite:.2f} dB, k = 0.9: {poor:.2f} dB")
     assert peak - 1 < finite < peak
     assert 4 < peak - poor < 12
+
+
+def test_comparator_offset_and_slow_slew_lower_the_sndr():
+    print("peak SNDR over level: 40 mV offsets on both comparators lower it; OTA1 slewing at 10 V/us "
+          "with tau 5 ns lowers it; each against the ideal loop's")
+    ideal, _ = model.sndr_peak(IDEAL, model.UNTRIMMED, LEVELS)
+    offset, _ = model.sndr_peak(replace(IDEAL, off_high=0.04, off_low=0.04), model.UNTRIMMED, LEVELS)
+    slow, _ = model.sndr_peak(replace(IDEAL, tau1=5e-9, slew1=10e6), model.UNTRIMMED, LEVELS)
+    print(f"ideal {ideal:.2f} dB, offsets {offset:.2f} dB, slow slew {slow:.2f} dB")
+    assert offset < ideal - 0.5
+    assert slow < ideal - 0.5

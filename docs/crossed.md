@@ -33,7 +33,7 @@ One case failed: the stab bench at ff_hot_low_supply stops at its first time ste
 small" at 0.1 ps, on a pmos cascode finger of the extracted OTA1). The bench starts every node from
 its .ic or from 0 V with uic, and at this crossing the extracted OTA's start is not solved; the
 settle bench, which runs the same extracted OTA from its own start, settles in 5.4 ns there. It
-stays listed in signoff/pending (crossed_stab_ff_hot_low_supply) until the bench starts there.
+stays listed in signoff/pending (crossed:stab:ff_hot_low_supply) until the bench starts there.
 
 A scratch copy of that run's deck with the transient started from an operating point (the .ic
 values held during the operating point, no uic) starts at this crossing and reads pm1 76.55 deg and

@@ -170,6 +170,34 @@ the lowest bit's weight) is not yet a reading of the bank at the 0.001% that the
 bench: held-code decks read the 15 to 16 and 7 to 8 carries at 0.0973 and 0.0974% at tt
 (docs/attempts/trim-step-extracted.md).
 
+## Behavioural model
+
+The model (rione/model.py) is the loop of the section on the loop with each path's input and DAC
+gains, the odd path's gain by trim code, the -x(n) coefficient, OTA1's settling (time constant and
+slew rate), the even/odd sampling skew, the comparators' offsets and the noise of each transfer. Its
+parameters come from the match bench on the same die (rione/fill.py). You get, on every corner and
+mismatch seed:
+
+| parameter | source |
+|---|---|
+| ain, adac of each path, odd gain by code | the match fits: G = a/b of each path, the odd path's bit model of the bank (27 C, 1.8 V) or its gain at each held code (corner) |
+| k1 | k + m of each path's fit, the mean of the two paths (docs/notes/model-kept-state-per-path.md) |
+| tau1, slew1 | OTA1's output sampled every 0.5 ns over the memory segment's steps of the match deck (1 ns time step at most) |
+| skew | falling edges of oa and ea in the match deck, where clkgen drives the resonator |
+| off_high, off_low | comparator trip points, a short deck of the quantizer (rione/blocks.py) |
+| tau2, slew2 | OTA2 in its transfer, a short deck (rione/blocks.py) |
+| noise1, noise2 | an estimate from .noise: kT/C of the sampling networks and each OTA's noise in its transfer (rione/blocks.py) |
+| c, a2, g, k2 | design values |
+
+Right after the 27 C search, the production procedure (rione/trim.py) runs on the model's bitstreams
+at all 32 codes (8192 samples, 8.1875 MHz, -6 dBFS) and picks the model's code. The corner deck then
+holds the match code, the model's code and code 16, so that the image after trim is the model's at
+its own code with the gains measured at the corner. Both choices break ties the same way: of equal
+figures, the code nearest 16 wins, then the lower code. At the corner the bench prints
+image_before_dbc (code 16), image_after_dbc (the model's code) and sndr_db, the peak over input levels
+of -20 to 0 dBFS with its level (sndr_level_dbfs), and writes model.json into its run folder, which
+`make datasheet` and `make sweep` read. A die whose match fit is refused has no model either.
+
 ## Known hazards
 
 - The 8 fF Cg capacitors use minimum lvt NMOS switches near vcm. At ss_cold such a switch has little
