@@ -281,29 +281,27 @@ def schedule_text(visits, first=RESET_EDGES, vdd=1.8):
     return "\n".join(lines)
 
 
-MEASURE = re.compile(r"^\s*(statep|staten|inputp|inputn|main|signed|up|down|fallea|falloa)_(\d+)\s*=\s*(\S+)")
-SETTLE = re.compile(r"^\s*settle(p|n)_(\d+)_(\d+)\s*=\s*(\S+)")
+MEASURE = re.compile(r"^\s*(statep|staten|inputp|inputn|main|signed|up|down|fallea|falloa|settlep|settlen)"
+                     r"_(\d+)(?:_(\d+))?\s*=\s*(\S+)")
 
 
 def read_measures(log_text):
-    """The deck's measures by kind and phase index; differential state and input from their sides."""
+    """The deck's measures by kind and phase index (and sample index of the settling samples);
+    differential state and input from their sides."""
     values = {}
     for line in log_text.splitlines():
-        found = SETTLE.match(line)
-        if found:
-            try:
-                number = float(found.group(4))
-            except ValueError:
-                raise MatchError(f"measure line is not a number: {line.strip()}") from None
-            values[("settle" + found.group(1), int(found.group(2)), int(found.group(3)))] = number
-            continue
         found = MEASURE.match(line)
-        if found:
-            try:
-                number = float(found.group(3))
-            except ValueError:
-                raise MatchError(f"measure line is not a number: {line.strip()}") from None
-            values[(found.group(1), int(found.group(2)))] = number
+        if not found:
+            continue
+        kind, phase, sample, text = found.groups()
+        if (sample is None) != (not kind.startswith("settle")):
+            raise MatchError(f"measure line is garbled: {line.strip()}")
+        try:
+            number = float(text)
+        except ValueError:
+            raise MatchError(f"measure line is not a number: {line.strip()}") from None
+        key = (kind, int(phase)) if sample is None else (kind, int(phase), int(sample))
+        values[key] = number
     for kind in ("state", "input"):
         for key in [key for key in values if key[0] == kind + "p"]:
             other = (kind + "n", key[1])

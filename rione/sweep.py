@@ -32,27 +32,6 @@ def die_words(die, nominal, worst):
     return f"{die.name} ({', '.join(roles)})"
 
 
-def sweep_plot(curves, rows, target):
-    plt = datasheet.pyplot()
-    figure, axis = plt.subplots(figsize=datasheet.FIGURE_SIZE, dpi=datasheet.DPI)
-    for index, (label, levels, values) in enumerate(curves):
-        axis.plot(levels, values, linestyle=["-", "--"][index % 2], marker="o", markersize=2, linewidth=1, label=label)
-
-    # limits of the sndr rows
-    for row in rows:
-        if row.get("figure") == "match.sndr_db" and "min" in row:
-            axis.axhline(row["min"], color="0.4", linestyle="-." if row.get("stretch") else ":", linewidth=1)
-    axis.set_xlabel("input level (dBFS)")
-    axis.set_ylabel("SNDR in 7.6-8.4 MHz (dB)")
-    axis.set_title("Model: SNDR against input level, 8192-sample Hann record", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    axis.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
-
-
 def render(context):
     run_text, report, levels = context["run_text"], context["report"], context["levels"]
     swept, left_out, worst = context["swept"], context["left_out"], context["worst"]
@@ -135,7 +114,8 @@ def generate(run, out, levels=LEVELS):
     scratch = Path(tempfile.mkdtemp(prefix=".sweep-", dir=out))
     try:
         labels = [(f"{die_words(die, nominal, worst)}, code {die.model_code}", levels, values) for die, values in swept]
-        sweep_plot(labels, rows, scratch / PLOT)
+        datasheet.model_sndr_plot({label: list(zip(levels, values)) for label, levels, values in labels}, rows,
+                                  scratch / PLOT)
         text = render({"run_text": run_text, "out_text": out_text, "report": report, "levels": levels,
                        "dies": dies, "swept": swept, "left_out": left_out, "nominal": nominal, "worst": worst})
         (scratch / DOCUMENT).write_text(text)

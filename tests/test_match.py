@@ -564,3 +564,14 @@ def test_deck_dynamics_reads_settling_and_skew():
     flat = synthetic_dynamics(visits, steps=(0.2, 0.0, 0.0, 0.0, 0.0))
     with pytest.raises(match.MatchError):
         match.deck_dynamics(visits, flat)
+
+
+def test_read_measures_takes_settling_samples_and_refuses_them_garbled():
+    print("settlep_4_3 = 0.91 is sample 3 of phase 4; a settling sample without its index, or a state with one, "
+          "is garbled")
+    values = match.read_measures("settlep_4_3 = 0.91\nsettlen_4_3 = 0.89\nfallea_12 = 4.2e-07\n")
+    assert values[("settlep", 4, 3)] == 0.91 and values[("settlen", 4, 3)] == 0.89
+    assert values[("fallea", 12)] == 4.2e-07
+    for garbled in ("settlep_4 = 0.91", "statep_4_3 = 0.91", "settlen_4_3 = fast"):
+        with pytest.raises(match.MatchError):
+            match.read_measures(garbled + "\n")
