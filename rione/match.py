@@ -966,9 +966,19 @@ def write_model(conditions, trim_parameters, by_code, image_table, chosen, model
     (conditions["folder"] / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
-if __name__ == "__main__":
+def entry():
+    """The bench's exit status: 1, with the reason, for a deck or a fit that gives no figure."""
     try:
         main()
     except MatchError as error:
         print(f"match: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    # run the package's copy of this module, which rione.blocks imports, so that both share one
+    # record of the decks' CPU and one MatchError
+    from rione.match import entry as package_entry
+
+    sys.exit(package_entry())

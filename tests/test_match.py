@@ -1,5 +1,8 @@
 # Path match measurement
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -575,3 +578,15 @@ def test_read_measures_takes_settling_samples_and_refuses_them_garbled():
     for garbled in ("settlep_4 = 0.91", "statep_4_3 = 0.91", "settlen_4_3 = fast"):
         with pytest.raises(match.MatchError):
             match.read_measures(garbled + "\n")
+
+
+def test_the_bench_fails_plainly_outside_signoff(tmp_path):
+    print("python -m rione.match with no signoff environment: exit 1 and the missing variable named")
+    root = Path(__file__).resolve().parents[1]
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(root)
+    done = subprocess.run([sys.executable, "-m", "rione.match"], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "match: SIGNOFF_HEADER is not set" in done.stderr
+    assert "Traceback" not in done.stderr
