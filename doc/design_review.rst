@@ -153,9 +153,10 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
    * - R20
      - A CI budget of 4 core-hours cannot hold the model and the match runs
      - high
-     - see R18; the model takes OTA figures from its own transfer decks (model not built)
+     - see R18; the model takes its parameters from the match bench's own transfers and short decks
+       (R24)
      - make test prints the CPU time
-     - open: without the model the clean-clone .ci/run takes 20515 to 26949 s of CPU (5.7 to 7.5 core-hours; R18), already the budget's 6-7 core-hours; the model's block simulations (36 runs, twice each) are not built, and the CI time that has to hold them is not found yet
+     - open: with the model the clean-clone CI run of commit e3ddde7 took 18371 s of CPU (5.1 core-hours) and 2452 s on 8 cores; the model adds about 1100 s of CPU a run and no transfer deck (R24); on the slowest machine speed measured so far the same work would take about 7.5 core-hours and 3800 s (R29)
    * - R21
      - Step window and centre tolerance conflict; the centre leaned on a -0.034% parasitic (the odd
        banks held their half unit)
@@ -167,10 +168,13 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
    * - R22
      - Circuit faults planted in drawn cells move no row
      - medium
-     - the circuit fault is planted in ota2, which stays a schematic, and caught by pm_ota2
-       (tests/faults/ota2_cascode_length.patch); the layout fault by LVS of the drawn array
+     - circuit faults are planted in blocks that stay schematics: the ota2 cascodes
+       (tests/faults/ota2_cascode_length.patch, on the project row pm_ota2_at_tt) and a weak sampling
+       edge driver in clkgen that moves a figure of the model (tests/faults/clkgen_weak_edge.patch, on
+       skew_image); the logic fault in quant (tests/faults/quant_register_phase.patch, on
+       quant_levels); the layout fault by LVS of the drawn array
      - [[fault]] entries of signoff/rione.toml and signoff/res1_caps.toml
-     - the ota2 fault is caught by pm_ota2 (the stab bench withholds the margin at tt) and the layout fault by LVS (faults check of signoff/res1_caps.toml)
+     - all four are caught (clean-clone CI run of commit e3ddde7): the ota2 fault by pm_ota2_at_tt (the stab bench withholds the margin at tt), the clkgen fault by skew_image (-51.7 dBc against -70 on a scratch run), the quant fault by quant_levels (16 wrong levels on a scratch run), the layout fault by LVS
    * - R23
      - Crossed corners kept as corners would run every locked row there
      - medium
@@ -185,13 +189,13 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        the model's rows take match figures; its short decks (rione/blocks.py) and the model itself
        are its own share of a run, printed as model_cpu_s
      - model rows on every die; make test's CPU
-     - built; figures in the README table (STATE_R24)
+     - built: on every die the match fit accepts, image_after reads at worst -69.8, -72.8 and -68.0 dBc and sndr 53.2, 54.4 and 53.1 dB at tt, ss_hot and ff_cold (model, clean-clone CI run of commit e3ddde7); the model's share of a match run is 19.5-22.1 s of CPU (`signoff sim signoff/rione.toml match --corner ss_hot --samples 2` after the CPU record fix; the CI run printed it without the short decks)
    * - R25
      - The locked stretch row caps_ratio was printed by no run
      - low
      - a reason in the locked row, so signoff measures it on the capacitor deck
      - signoff run signoff/res1_caps.toml
-     - STATE_R25
+     - done: caps_ratio printed at -0.0000020 to -0.0000030% (clean-clone CI run of commit e3ddde7, extracted)
    * - R26
      - The loop's step reading cannot resolve the step window (bit 0 at 0.1015-0.1035% where the
        drawn bank steps 0.0997-0.0999%)
@@ -224,7 +228,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        row at tt alone (one stab run, not four); rows run longest first; no row, corner, sample or
        code dropped
      - make test's wall and CPU time, clean clone
-     - STATE_R29
+     - open: the clean-clone CI run of commit e3ddde7 took 2452 s on 8 cores (17250 s of CPU for signoff/rione.toml), but earlier runs of the former decks took up to 1.56 times that CPU on the same kind of machine, which would give about 3800 s; listed in signoff/pending (ci:time)
    * - R30
      - agree would start last in signoff's queue
      - medium
@@ -245,14 +249,14 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        values: match_after_met_corners, image_after_met_corners, sndr_met_corners,
        cmfb_ota1_met_corners (signoff/rione.toml)
      - those rows in CI
-     - STATE_R32
+     - done: the four rows are met (clean-clone CI run of commit e3ddde7): mismatch at worst 0.044%, image -68.0 dBc, SNDR 53.1 dB, OTA1 common mode 23.1 mV
    * - R33
      - The model's code was not measured at the corner
      - high
      - the model's production trim runs right after the 27 C search; the corner deck holds the
        match code, the model's code and 16; one tie rule (nearest 16, then lower) in both choices
      - model_code beside trim_code on each die; tests/test_match.py (ties)
-     - built; STATE_R33
+     - built: the model's code equals the match code on every accepted seeded die and every nominal one (clean-clone CI run of commit e3ddde7)
    * - R34
      - The match decks do not resolve each path's -x(n) coefficient, to which the model's image is
        very sensitive: on seed 1 at tt, k of 1.0061 and 1.0034 from one deck gave -54.8 dBc after trim

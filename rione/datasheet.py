@@ -263,6 +263,7 @@ def read_limits(name):
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path} is not TOML: {error}") from None
     corners, rows = limits.get("corner", []), limits.get("spec", [])
+    rows += project_rows(name)
     names = [corner.get("name") for corner in corners]
     if TYPICAL not in names:
         raise DatasheetError(f"{path} has no corner {TYPICAL}")
@@ -270,6 +271,19 @@ def read_limits(name):
         if not row.get("name") or not bench_of(row) or not quantity_of(row):
             raise DatasheetError(f"{path}: a [[spec]] row has no name or no figure BENCH.NAME: {row!r}")
     return corners, rows
+
+
+def project_rows(name):
+    """The configuration's own rows beside the locked ones, each marked as the project's."""
+    path = ROOT / "signoff" / f"{name}.toml"
+    try:
+        with open(path, "rb") as stream:
+            configuration = tomllib.load(stream)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path} is not TOML: {error}") from None
+    return [dict(row, project=True) for row in configuration.get("spec", [])]
 
 
 def stated_corners(row, corners):
@@ -1221,7 +1235,7 @@ def model_figures_section(context):
                   "match.sndr_db": ("sndr", "dB")}
     lines = []
     for figure, (attribute, unit) in attributes.items():
-        named = [row for row in rows if row.get("figure") == figure]
+        named = [row for row in rows if row.get("figure") == figure and not row.get("project")]
         if not named:
             continue
         low, high = model_extremes(dies, attribute)

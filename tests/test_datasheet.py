@@ -348,3 +348,18 @@ def test_garbled_model_json_fails(tmp_path):
         assert datasheet.main([str(run), str(out)]) == 1, name
         assert (out / "datasheet.md").read_text() == "old\n", name
         assert not (out / "plots").exists(), name
+
+
+def test_project_rows_stand_beside_the_locked_ones(tmp_path, monkeypatch):
+    print("signoff/rione.toml's own rows (skew_image, match_after_met_corners) are read and marked the "
+          "project's, the locked rows (sndr) are not; a configuration that is not TOML fails")
+    _, rows = datasheet.read_limits("rione")
+    by_name = {row["name"]: row for row in rows}
+    assert by_name["skew_image"]["project"] and by_name["match_after_met_corners"]["project"]
+    assert not by_name["sndr"].get("project")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "rione.limits.toml").write_text((datasheet.ROOT / "signoff" / "rione.limits.toml").read_text())
+    (tmp_path / "signoff" / "rione.toml").write_text("[[spec]\nname = ")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits("rione")

@@ -8,7 +8,8 @@ sit at fs/4, and each two-delay resonator shares one OTA between the even and od
 each. A three-level quantizer (two StrongARM comparators at +-0.1 V) closes the loop through an
 inherently linear three-level DAC. A 5-bit bridged MIM bank on the first resonator's odd input
 capacitor trims the even/odd gain mismatch that would otherwise leave an image of the tone mirrored
-about fs/4.
+about fs/4. A behavioural model of the loop, filled on each die from the first resonator's own
+transfers, runs the production trim and gives the image and the peak SNDR after trim.
 
 ```
             trim0..4 (static)
@@ -33,39 +34,71 @@ about fs/4.
 Figures of the sign-off run on the first resonator's extracted layout (OTA, capacitor array and trim
 bank) and every other block's schematic, with junction areas and estimated wire loads. Corners: tt
 (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -20 C). Mismatch rows
-give the worst of 8 fixed seeds. Rows that are not met stand in signoff/pending with their reason.
+give the worst of 8 fixed seeds. The model's rows come from the behavioural model, filled on each die
+by the match bench's own transfers of that die (its noise is an estimate from .noise). Rows that are
+not met stand in signoff/pending with their reason.
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | state |
-|---|---|---|---|---|---|---|---|
-| pm_ota1 | stab.pm1_deg | >= 60 deg | 76.9 | 68.0 | 77.0 | 76.1 | met (extracted OTA1) |
-| pm_ota2 | stab.pm2_deg | >= 60 deg | 85.7 | 84.8 | 86.4 | 85.5 | met |
-| cmfb_ota1 | startup.cm1_err_mv | <= 25 mV | 21.3 | 27.5 | 18.8 | 23.1 | missed at ss_cold (pending) |
-| cmfb_ota2 | startup.cm2_err_mv | <= 25 mV | 13.7 | 21.6 | 17.2 | 17.2 | met |
-| settle | settle.ts_ns | <= 25 ns | 5.45 | 5.21 | 6.62 | 4.49 | met (extracted OTA1) |
-| notch | mod.notch_db | >= 10 dB at tt | 27.3 | | | | met |
-| tone | mod.tone_dbfs | -7 to -5 dBFS | -5.89 | -6.25 | -6.22 | -6.13 | met |
-| swing_res1 | mod.swing1_v | <= 0.5 V | 0.418 | 0.400 | 0.411 | 0.409 | met |
-| swing_res2 | mod.swing2_v | <= 0.5 V | 0.421 | 0.396 | 0.440 | 0.450 | met |
-| power | mod.power_mw | <= 9 mW at tt | 1.65 | | | | met |
-| match_after | match.mis_after_pct | <= 0.1%, 8 seeds | 0.044 | no value (8 of 8 corner decks refused) | 0.036 | 0.042 | pending at ss_cold |
-| match_before (printed) | match.mis_before_pct | printed | 0.218 | no value | 0.218 | 0.238 | printed |
-| drift (printed, no row) | match.drift_max_pct | budget 0.04% | 0 | 0.136 (nominal) | 0.009 | 0.015 | over budget at ss_cold |
-| trim_low | match.span_lo_pct | <= -1.5% | -1.488 | -1.414 | -1.488 | -1.483 | missed (pending) |
-| trim_high | match.span_hi_pct | >= 1.5% | 1.546 | 1.633 | 1.545 | 1.551 | met |
-| trim_step | match.step_max_pct | <= 0.1% | 0.102 | 0.103 | 0.102 | 0.104 | missed (pending) |
-| trim_monotonic | match.step_min_pct | >= 0% | 0.093 | 0.093 | 0.093 | 0.091 | met |
-| image_after, image_before, sndr, sndr_stretch | model.* | -58 dBc, 52 dB (55 stretch) | | | | | model not built |
-| agree | agree.delta_db | <= 1 dB at tt | | | | | model not built |
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | from | state |
+|---|---|---|---|---|---|---|---|---|
+| pm_ota1 | stab.pm1_deg | >= 60 deg | 76.9 | 68.0 | 77.0 | 76.1 | extracted OTA1 | met |
+| pm_ota2 | stab.pm2_deg | >= 60 deg | 85.7 | 84.8 | 86.4 | 85.5 | schematic OTA2 | met |
+| cmfb_ota1 | startup.cm1_err_mv | <= 25 mV | 21.3 | 27.5 | 18.8 | 23.1 | extracted OTA1 | missed at ss_cold (pending) |
+| cmfb_ota2 | startup.cm2_err_mv | <= 25 mV | 13.7 | 21.6 | 17.2 | 17.2 | schematic OTA2 | met |
+| settle | settle.ts_ns | <= 25 ns | 5.45 | 5.21 | 6.62 | 4.49 | extracted OTA1 | met |
+| notch | mod.notch_db | >= 10 dB at tt | 27.3 | | | | extracted first resonator | met |
+| tone | mod.tone_dbfs | -7 to -5 dBFS | -5.89 | -6.25 | -6.22 | -6.13 | extracted first resonator | met |
+| swing_res1 | mod.swing1_v | <= 0.5 V | 0.418 | 0.400 | 0.411 | 0.409 | extracted first resonator | met |
+| swing_res2 | mod.swing2_v | <= 0.5 V | 0.421 | 0.396 | 0.440 | 0.450 | extracted first resonator | met |
+| power | mod.power_mw | <= 9 mW at tt | 1.65 | | | | extracted first resonator | met |
+| match_after | match.mis_after_pct | <= 0.1%, 8 seeds | 0.044 | no value (8 of 8 corner decks refused) | 0.036 | 0.042 | extracted first resonator | pending at ss_cold |
+| match_before (printed) | match.mis_before_pct | printed | 0.218 | no value | 0.218 | 0.238 | extracted first resonator | printed |
+| drift (printed, no row) | match.drift_max_pct | budget 0.04% | 0 | 0.136 (nominal) | 0.012 | 0.016 | extracted first resonator | over budget at ss_cold |
+| trim_low | match.span_lo_pct | <= -1.5% | -1.488 | -1.414 | -1.488 | -1.483 | extracted, nominal | missed (pending) |
+| trim_high | match.span_hi_pct | >= 1.5% | 1.546 | 1.633 | 1.545 | 1.551 | extracted, nominal | met |
+| trim_step | match.step_max_pct | <= 0.1% | 0.102 | 0.103 | 0.102 | 0.104 | extracted, nominal | missed (pending) |
+| trim_monotonic | match.step_min_pct | >= 0% | 0.093 | 0.093 | 0.093 | 0.091 | extracted, nominal | met |
+| image_after | match.image_after_dbc | <= -58 dBc, 8 seeds | -69.8 | no value (fit refused) | -72.8 | -68.0 | model | pending at ss_cold |
+| image_before (printed) | match.image_before_dbc | printed | -59.5 | no value | -60.0 | -58.6 | model | printed |
+| sndr | match.sndr_db | >= 52 dB, 8 seeds | 53.2 | no value (fit refused) | 54.4 | 53.1 | model | pending at ss_cold |
+| sndr_stretch (printed) | match.sndr_db | >= 55 dB | 53.2 | no value | 54.4 | 53.1 | model | stretch, missed |
+| agree | agree.delta_db | <= 1 dB at tt | 0.19 | | | | model against extracted first resonator | met |
+
+The project's own rows hold the locked rows that miss at one corner at the corners where they are
+met (R32 of the review table), and carry the planted faults:
+
+| project row | figure | limit | corners | value | from | state |
+|---|---|---|---|---|---|---|
+| match_after_met_corners | match.mis_after_pct | <= 0.1%, 8 seeds | tt, ss_hot, ff_cold | 0.044 worst | extracted | met |
+| image_after_met_corners | match.image_after_dbc | <= -58 dBc, 8 seeds | tt, ss_hot, ff_cold | -68.0 worst | model | met |
+| sndr_met_corners | match.sndr_db | >= 52 dB, 8 seeds | tt, ss_hot, ff_cold | 53.1 worst | model | met |
+| cmfb_ota1_met_corners | startup.cm1_err_mv | <= 25 mV | tt, ss_hot, ff_cold | 23.1 worst | extracted OTA1 | met |
+| skew_image | skew.image_skew_dbc | <= -70 dBc | tt | -90.8 (skew -0.07 ps) | model, skew of the clkgen schematic | met |
+| quant_levels | quant.wrong_levels | 0 | tt | 0 | schematic | met |
+| pm_ota2_at_tt | stab.pm2_deg | >= 60 deg | tt | 85.7 | schematic OTA2 | met |
 
 Every figure comes from `signoff run signoff/rione.toml` in the clean-clone `.ci/run` of commit
-ee4970f (the pending list, the documents and the datasheet were written from that run and
-committed after it), with the first resonator's OTA, capacitor array and trim bank simulated from
-their extracted layout.
-The match figures are the worst of 8 seeds, except the trim rows and the ss_cold drift, which are
-the nominal circuit's; the trim rows come from a sweep of all 32 codes at the corner's own supply
-and temperature, two visits a code, in two decks side by side (codes 0 to 16 upward and 31 to 15
-downward) joined by one bank model (docs/notes/ci-time-split-sweep.md). The planted circuit fault (the second OTA's cascodes at
-L = 3.5 um, tests/faults/ota2_cascode_length.patch) is caught by pm_ota2.
+e3ddde7 (the pending list, the documents and the datasheet were written from that run and committed
+after it, with one change to the match bench's CPU record described below), with the first
+resonator's OTA, capacitor array and trim bank simulated from their extracted layout. The
+transistor figures are the same as those of the runs before the model was built. The match figures
+are the worst of 8 seeds, except the trim rows and the ss_cold drift, which are the nominal
+circuit's; the trim rows come from a sweep of all 32 codes at the corner's own supply and
+temperature, two visits a code, in two decks side by side (codes 0 to 16 upward and 31 to 15
+downward) joined by one bank model (docs/notes/ci-time-split-sweep.md).
+
+On every die the model's production trim picked the same code as the match bench (24 accepted
+seeded dies and the four nominal ones). The model's peak SNDR lies 2 to 6 dB below the ideal loop's
+58.7 dB: the quantizer's comparators trip about 31 mV inside their thresholds (R35 of the review
+table, docs/notes/comparator-trip-inside-threshold.md), and the .noise estimate adds 119-141 uV rms a
+transfer on x1 and 329-397 uV on x2. The model takes one -x(n) coefficient for both paths, since the
+match decks do not resolve the paths' difference (R34, docs/notes/model-kept-state-per-path.md).
+
+Three planted faults are caught, each on a short run at tt: the second OTA's cascodes at L = 3.5 um
+(tests/faults/ota2_cascode_length.patch) by pm_ota2_at_tt, where the stab bench withholds the margin;
+the nmos of ea's final driver at a quarter of its width (tests/faults/clkgen_weak_edge.patch, about
+100 ps of even/odd skew, -51.7 dBc in the model on a scratch run of the patched copy) by skew_image; and the even path register of the
+quantizer loaded in the odd phase (tests/faults/quant_register_phase.patch, 16 wrong levels on a scratch run) by
+quant_levels. The CI run's faults check took 125 s for the three.
 
 The drawn cells' own configurations judge zero DRC errors (KLayout and Magic), an LVS match and their
 row on the extraction:
@@ -78,15 +111,25 @@ row on the extraction:
 
 Each verdict is SIGNOFF PASS (the same CI run, extracted). The layout fault (the array's column
 order with one entry typed wrong, tests/faults/res1_caps_column_order.patch) is caught by LVS.
+signoff/res1_caps.toml also prints the stretch row caps_ratio (-0.0000020 to -0.0000030%, extracted),
+whose locked row gives the reason that the capacitor deck uses no supply.
 
 ![Spectrum of the 128-cycle record](docs/plots/spectrum_tt.png)
-
-The datasheet (docs/datasheet.md, generated by `make datasheet` from the same run) gives the pins,
-operating conditions, the trim procedure as an application note and every figure at each corner.
 
 The spectrum is the Hann-windowed record of the whole modulator at tt from the same run, with the
 first resonator extracted (`python -m rione.plots spectrum build/signoff/rione/spec/mod/tt
 docs/plots/spectrum_tt.png`).
+
+![Model spectrum after trim](docs/plots/datasheet_model_spectrum.png)
+
+The model's spectrum after trim is the nominal die at tt at the model's code 15, an 8192-sample Hann
+record of a -6 dBFS tone at 8.1875 MHz, from the model.json of the same run's match bench at tt
+(model, drawn by `make datasheet`).
+
+The datasheet (docs/datasheet.md, generated by `make datasheet` from the same run) gives the pins,
+operating conditions, the trim procedure as an application note, every figure at each corner and the
+model's curves. `make sweep` records the model's SNDR against input level from -60 to +3 dBFS for the
+nominal die at tt and the worst die of the run (ff_cold, seed 8) in docs/sweep-sndr.md.
 
 ![Layout of the first resonator's OTA](docs/plots/layout_ota1.png)
 
@@ -109,42 +152,54 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
     make demo     # the whole modulator at tt, and build/demo/spectrum.png of its record
     make crossed  # each block's shortest bench at the crossed corners (docs/crossed.md)
     make datasheet  # docs/datasheet.md and its plots from the last sign-off run (build/signoff/rione)
+    make sweep    # the model's SNDR against input level from the last sign-off run (docs/sweep-sndr.md)
+
+The match bench (rione/match.py) measures both paths of the first resonator on each die and fills
+the behavioural model (rione/model.py) from the same transfers (rione/fill.py): the gains of each
+path and the odd path's gain by code, OTA1's settling and the sampling skew from the match decks,
+and the comparators' offsets, OTA2's transfer and a .noise estimate from short decks
+(rione/blocks.py). Right after the 27 C search, the production trim (rione/trim.py) runs on the
+model's bitstreams at all 32 codes and picks the model's code; the corner deck holds the match code,
+the model's code and 16. Both choices give a tie to the code nearest 16, then to the lower code. The
+bench prints trim_code and model_code, the model's rows and its parameters, and writes model.json
+into its run folder (docs/design.md, Behavioural model). `signoff sim signoff/rione.toml blocks
+--corner C` prints the short decks' figures alone.
 
 `make test` is what `.ci/run` calls. It installs its Python packages (requirements.txt) into
 build/venv, draws the layouts, runs `signoff run` on every configuration in signoff/ and prints each
 one's wall and CPU time, runs the benches that print figures without locked rows (`make blocks`:
 bootsw, clkgen and quant at their hardest corners) beside the unit tests, prints signoff/pending and
 the total wall and CPU time. The drawn cells' configurations, the block benches and the unit tests
-run beside signoff/rione.toml, whose benches take most of the time. On 8 cores two clean-clone
-`.ci/run` of the same decks took 2774 s (46.2 minutes; make test 2744 s, 20515 s of CPU in all,
-signoff/rione.toml 2744 s wall and 19183 s of CPU; commit d42cbd3) and 3673 s (61.2 minutes; make
-test 3637 s, 26949 s of CPU, signoff/rione.toml 3638 s wall and 25199 s of CPU; commit ee4970f, the
-figures above): the same work took 31% more CPU on the second run. A third, of commit 36199ed
-(the same decks, every figure the same), took 3564 s (59.4 minutes; make test 3517 s, 26770 s of
-CPU, signoff/rione.toml 3517 s wall and 25007 s of CPU). signoff/ota1.toml took 255 and
-319 s, res1_caps.toml 21 and 25 s, trimbank.toml 19 and 29 s. CI ends inside the 60-minute limit
-or at it, as the machine's speed goes, and far from the 30-minute aim (listed in signoff/pending as
-ci_time).
-The 36 match runs take more than half of that CPU, the whole modulator (mod and startup, four
-corners) about a third;
-the time steps and solver options of these benches were each checked against the run they
-replaced (docs/notes/ci-time-step-and-bypass.md, docs/notes/match-cpu-trtol.md), and the nominal
-runs' 32-code sweeps run as two decks side by side (docs/notes/ci-time-split-sweep.md).
+run beside signoff/rione.toml, whose benches take most of the time.
 
-The stretch row caps_ratio of signoff/res1_caps.toml is printed by no run: signoff measures a row
-only where its deck uses {vdd}, and the capacitor array has no supply. The same figure is judged by
-the project's row caps_centre (within +-0.02%), whose reason says so.
+The clean-clone `.ci/run` of commit e3ddde7 took 2452 s on 8 cores (40.9 minutes; make test 2452 s,
+18371 s of CPU in all; signoff/rione.toml 2452 s wall and 17250 s of CPU, its spec check 2326 s and
+the three faults 125 s; signoff/ota1.toml 343 s, res1_caps.toml 24 s, trimbank.toml 31 s). Earlier
+clean-clone runs of the decks before the model took 2774 to 3673 s (20515 to 26949 s of CPU) for one
+amount of work, as the machine's speed went. The model adds about 1100 s of CPU a run (agree about
+800 s, the model's short decks and its own share 19-22 s a match run, the skew and quant runs and
+their faults, less the three stab runs that the ota2 fault no longer reruns), so at the slowest of
+those speeds (about 1.56 times this run's CPU) CI would take about 3800 s: it stays listed in signoff/pending (ci:time). The CI
+run of e3ddde7 printed model_cpu_s without the short decks (1.3-2.1 s), because the bench's own
+module and the copy that rione/blocks.py imported kept separate CPU records; the next commit runs the
+package's copy of rione/match.py, and `signoff sim signoff/rione.toml match --corner ss_hot
+--samples 2` after it printed 19.5-22.1 s with every other figure unchanged.
+The 36 match runs take about two thirds of that CPU, the whole modulator (mod, startup and agree)
+about a quarter; the time steps and solver options of these benches were each checked against the
+run they replaced (docs/notes/ci-time-step-and-bypass.md, docs/notes/match-cpu-trtol.md), and the
+nominal runs' 32-code sweeps run as two decks side by side (docs/notes/ci-time-split-sweep.md).
 
 ## Open items
 
-Everything that is not met or not built yet is listed, with its reason and best figure, in
-signoff/pending, which `make test` prints. In short: OTA1's common-mode start-up at ss_cold, the
-path mismatch after trim at ss_cold (a misfit of the seeded decks there that grows with the die's
-mismatch, not traced yet), the trim span at code 0 and the largest trim step as the bench reads it,
-the model bench (the block simulations that fill the behavioural model's parameters) with the
-model's rows and the agree bench, the model and logic faults, the model's sections of the
-datasheet, the stab bench's start at one crossed corner, and CI's time, which holds the 60 minutes
-on a fast run and not on a slow one.
+Everything that is not met is listed, with its reason and best figure, in signoff/pending, which
+`make test` prints; every part of the specification is built. In short: OTA1's common-mode start-up
+at ss_cold, the path mismatch after trim at ss_cold (a misfit of the seeded decks there that grows
+with the die's mismatch), and with it the model's image and SNDR rows at ss_cold, which have no
+parameters on dies whose fit is refused; the trim span at code 0 and the largest trim step as the
+bench reads it; the stab bench's start at one crossed corner; and CI's time on a slow machine. Each
+transistor row has three recorded attempts (docs/attempts/). The review table (doc/design_review.rst)
+also keeps open the comparators' trip points (R35) and the paths' -x(n) coefficient in the model
+(R34).
 
 ## Layout of the project
 
@@ -152,8 +207,8 @@ on a fast run and not on a slow one.
 |---|---|
 | cells/ | one block a file: leaf cells (bootsw, ota1, ota2, comparator, clkgen, res1_caps, trimbank) and the upper levels that benches include (res1, res2, quant, rione) |
 | layout/ | the klayout.db script of the drawn cells (res1.py) and its parts: layers, MOS and MIM primitives, one drawing a cell |
-| benches/ | plain ngspice decks, one per bench |
-| rione/ | measurement code (demodulation, notch, settling, phase margin, common mode, path match), the ideal loop, the behavioural model (model.py), the production trim procedure (trim.py), the datasheet generator and the crossed-corner record |
+| benches/ | plain ngspice decks, one per bench, and the model's short decks (comparator trip, OTA2 transfer, noise) |
+| rione/ | measurement code (demodulation, notch, settling, phase margin, common mode, path match, sampling skew), the ideal loop, the behavioural model (model.py), its parameters from the match bench (fill.py) and short decks (blocks.py), the agreement bench (agree.py), the production trim procedure (trim.py), the datasheet and sweep generators and the crossed-corner record |
 | tests/ | unit tests of the measurement code; inputs the project wrote are in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sweeps/ | the crossed-corner configuration of `make crossed` |
