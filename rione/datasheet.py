@@ -994,15 +994,8 @@ def model_sndr_plot(curves, rows, target):
     for row in rows:
         if row.get("figure") == "match.sndr_db" and "min" in row:
             axis.axhline(row["min"], color="0.4", linestyle=":" if not row.get("stretch") else "-.", linewidth=1)
-    axis.set_xlabel("input level (dBFS)")
-    axis.set_ylabel("SNDR in 7.6-8.4 MHz (dB)")
-    axis.set_title("Model: SNDR against input level", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    axis.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    finish_plot(plt, figure, axis, target, "input level (dBFS)", "SNDR in 7.6-8.4 MHz (dB)",
+                "Model: SNDR against input level")
 
 
 def model_image_plot(die, target):
@@ -1013,9 +1006,15 @@ def model_image_plot(die, target):
     if die.trim_code != die.model_code:
         axis.axvline(die.trim_code, color="0.4", linestyle="--", linewidth=1, label=f"bench's code {die.trim_code}")
     axis.set_xlim(0, CODES - 1)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("image (dBc)")
-    axis.set_title("Model at 27 C, 1.8 V: image against trim code, nominal die at tt", fontsize=9)
+    finish_plot(plt, figure, axis, target, "trim code", "image (dBc)",
+                "Model at 27 C, 1.8 V: image against trim code, nominal die at tt")
+
+
+def finish_plot(plt, figure, axis, target, xlabel, ylabel, title):
+    """Labels, legend and grid of a one-axis plot, written to target."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     axis.tick_params(labelsize=8)
