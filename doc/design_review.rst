@@ -189,7 +189,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        the model's rows take match figures; its short decks (rione/blocks.py) and the model itself
        are its own share of a run, printed as model_cpu_s
      - model rows on every die; make test's CPU
-     - built: on every die the match fit accepts, image_after reads at worst -69.8, -72.8 and -68.0 dBc and sndr 53.2, 54.4 and 53.1 dB at tt, ss_hot and ff_cold (model, clean-clone CI run of commit e3ddde7); the model's share of a match run is 19.5-22.1 s of CPU (`signoff sim signoff/rione.toml match --corner ss_hot --samples 2` after the CPU record fix; the CI run printed it without the short decks)
+     - built: on every die the match fit accepts, image_after reads at worst -69.8, -72.8 and -68.0 dBc and sndr 53.2, 54.4 and 53.1 dB at tt, ss_hot and ff_cold (model, clean-clone CI run of commit e3ddde7); the model's share of a match run is 10.8-27.4 s of CPU (clean-clone CI run of commit de711f0; the run of e3ddde7 printed it without the short decks)
    * - R25
      - The locked stretch row caps_ratio was printed by no run
      - low
@@ -228,7 +228,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        row at tt alone (one stab run, not four); rows run longest first; no row, corner, sample or
        code dropped
      - make test's wall and CPU time, clean clone
-     - open: the clean-clone CI run of commit e3ddde7 took 2452 s on 8 cores (17250 s of CPU for signoff/rione.toml), but earlier runs of the former decks took up to 1.56 times that CPU on the same kind of machine, which would give about 3800 s; listed in signoff/pending (ci:time)
+     - open: the clean-clone CI runs of commits e3ddde7 and de711f0 took 2452 and 2218 s on 8 cores (17250 and 15460 s of CPU for signoff/rione.toml), but earlier runs of the former decks took up to 1.6-1.75 times that CPU for the same work on the same kind of machine, which would give about 3800-3900 s; listed in signoff/pending (ci:time)
    * - R30
      - agree would start last in signoff's queue
      - medium

@@ -78,7 +78,8 @@ met (R32 of the review table), and carry the planted faults:
 
 Every figure comes from `signoff run signoff/rione.toml` in the clean-clone `.ci/run` of commit
 e3ddde7 (the pending list, the documents and the datasheet were written from that run and committed
-after it, with one change to the match bench's CPU record described below), with the first
+after it; the clean-clone run of commit de711f0, after one change to the match bench's CPU record
+described below, gave every figure the same), with the first
 resonator's OTA, capacitor array and trim bank simulated from their extracted layout. The
 transistor figures are the same as those of the runs before the model was built. The match figures
 are the worst of 8 seeds, except the trim rows and the ss_cold drift, which are the nominal
@@ -174,16 +175,20 @@ run beside signoff/rione.toml, whose benches take most of the time.
 
 The clean-clone `.ci/run` of commit e3ddde7 took 2452 s on 8 cores (40.9 minutes; make test 2452 s,
 18371 s of CPU in all; signoff/rione.toml 2452 s wall and 17250 s of CPU, its spec check 2326 s and
-the three faults 125 s; signoff/ota1.toml 343 s, res1_caps.toml 24 s, trimbank.toml 31 s). Earlier
-clean-clone runs of the decks before the model took 2774 to 3673 s (20515 to 26949 s of CPU) for one
-amount of work, as the machine's speed went. The model adds about 1100 s of CPU a run (agree about
-800 s, the model's short decks and its own share 19-22 s a match run, the skew and quant runs and
-their faults, less the three stab runs that the ota2 fault no longer reruns), so at the slowest of
-those speeds (about 1.56 times this run's CPU) CI would take about 3800 s: it stays listed in signoff/pending (ci:time). The CI
+the three faults 125 s; signoff/ota1.toml 343 s, res1_caps.toml 24 s, trimbank.toml 31 s). The CI
 run of e3ddde7 printed model_cpu_s without the short decks (1.3-2.1 s), because the bench's own
-module and the copy that rione/blocks.py imported kept separate CPU records; the next commit runs the
-package's copy of rione/match.py, and `signoff sim signoff/rione.toml match --corner ss_hot
---samples 2` after it printed 19.5-22.1 s with every other figure unchanged.
+module and the copy that rione/blocks.py imported kept separate CPU records; commit 0b9a727 runs the
+package's copy of rione/match.py. The clean-clone `.ci/run` of commit de711f0, with that change and
+with the locked files beside the clone (lock check passed), took 2218 s (37.0 minutes; 16460 s of CPU
+in all; signoff/rione.toml 2218 s wall and 15460 s of CPU, its spec check 2089 s and the faults
+129 s; ota1.toml 307 s, res1_caps.toml 24 s, trimbank.toml 25 s; 169 unit tests passed), with every
+figure of values.csv the same as in the run of e3ddde7 and model_cpu_s at 10.8-27.4 s a match run.
+Earlier clean-clone runs of the decks before the model took 2774 to 3673 s (20515 to 26949 s of CPU)
+for one amount of work, as the machine's speed went. The model adds about 1100 s of CPU a run (agree
+about 800 s, the model's short decks and its own share 11-27 s a match run, the skew and quant runs
+and their faults, less the three stab runs that the ota2 fault no longer reruns), so at the slowest
+of those speeds (about 1.6 to 1.75 times the CPU of these two runs) CI would take about 3800-3900 s:
+it stays listed in signoff/pending (ci:time).
 The 36 match runs take about two thirds of that CPU, the whole modulator (mod, startup and agree)
 about a quarter; the time steps and solver options of these benches were each checked against the
 run they replaced (docs/notes/ci-time-step-and-bypass.md, docs/notes/match-cpu-trtol.md), and the
