@@ -9,13 +9,15 @@ Vreset reset_source 0 PWL(0 {vdd} 240.35n {vdd} 240.45n 0)
 Rreset reset_source rst 50
 
 * device under test
-Xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd vss clkgen
+Xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa eab oab epa ema opa oma stb r vdd vss clkgen
 
 * switch and gate loads
 Cload_e e 0 60f
 Cload_o o 0 60f
 Cload_ea ea 0 60f
 Cload_oa oa 0 60f
+Cload_eab eab 0 40f
+Cload_oab oab 0 40f
 Cload_ep ep 0 60f
 Cload_em em 0 60f
 Cload_op op 0 60f
@@ -34,7 +36,7 @@ Cload_stb stb 0 30f
 Cload_r r 0 40f
 
 .save v(clk) v(rst) v(vdd) i(Vsupply) v(e) v(eb) v(o) v(ob) v(ep) v(epb) v(em) v(emb)
-+ v(op) v(opb) v(om) v(omb) v(ea) v(oa) v(epa) v(ema) v(opa) v(oma) v(stb) v(r)
++ v(op) v(opb) v(om) v(omb) v(ea) v(oa) v(eab) v(oab) v(epa) v(ema) v(opa) v(oma) v(stb) v(r)
 .tran 2p 515n 0 20p
 
 .control
@@ -76,12 +78,15 @@ if check_odd_max < vhalf
 end
 
 * every transition after rst
+* lead: eab or oab a quarter up (the summing plates' pmos off near vcm) before ea or oa is a
+* quarter down (their nmos off), so that the nmos sets the sampling instant
 let gap_min = 1
 let gap_max = 0
 let adv_min = 1
 let delay_min = 1
 let delay_max = 0
 let first_min = 1
+let lead_min = 1
 let k = 9
 while k < 17
   let edge = first_edge + k*period
@@ -95,6 +100,8 @@ while k < 17
     meas tran edge_main_signed when even_signed=vhalf fall=1 td=window
     meas tran edge_last when even_active=vhalf fall=1 td=window
     meas tran edge_next when odd_active=vhalf rise=1 td=window
+    meas tran edge_plate_n when v(ea)=1.5*vhalf fall=1 td=window
+    meas tran edge_plate_p when v(eab)=0.5*vhalf rise=1 td=window
   else
     meas tran edge_advanced when v(oa)=vhalf fall=1 td=window
     meas tran edge_advanced_signed when odd_advanced=vhalf fall=1 td=window
@@ -102,6 +109,12 @@ while k < 17
     meas tran edge_main_signed when odd_signed=vhalf fall=1 td=window
     meas tran edge_last when odd_active=vhalf fall=1 td=window
     meas tran edge_next when even_active=vhalf rise=1 td=window
+    meas tran edge_plate_n when v(oa)=1.5*vhalf fall=1 td=window
+    meas tran edge_plate_p when v(oab)=0.5*vhalf rise=1 td=window
+  end
+  let lead = edge_plate_n - edge_plate_p
+  if lead < lead_min
+    let lead_min = lead
   end
   let gap = edge_next - edge_last
   let advance = mn(edge_main - edge_advanced, edge_main_signed - edge_advanced_signed)
@@ -139,12 +152,14 @@ let gap_max_ns = gap_max*1e9
 let adv_min_ps = adv_min*1e12
 let skew_ps = floor((delay_max - delay_min)*1e13 + 0.5)/10
 let strobe_to_edge_ps = first_min*1e12
+let complement_lead_ps = lead_min*1e12
 let power_mw = -check_supply_current*v(vdd)[0]*1e3
 echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "adv_min_ps = $&adv_min_ps"
 echo "skew_ps = $&skew_ps"
 echo "strobe_to_edge_ps = $&strobe_to_edge_ps"
+echo "complement_lead_ps = $&complement_lead_ps"
 echo "power_mw = $&power_mw"
 echo "frame_held = $&frame_held"
 .endc

@@ -20,7 +20,7 @@ vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 15.525n 31.25n)
 rclock clock_source clk 50
 vreset reset_source 0 pwl(0 {vdd} {reset_end} {vdd} {reset_end + 1e-10} 0)
 rreset reset_source rst 50
-xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd 0 clkgen
+xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa eab oab epa ema opa oma stb r vdd 0 clkgen
 cstrobe stb 0 30f
 
 * input through half the differential source each
@@ -86,7 +86,7 @@ rstate_n vcm x2n 1k
 
 * first resonator, loaded by the second resonator's sampling capacitors
 xresonator inp inn x1p x1n x2p x2n vcm vrefp vrefn ibias e eb o ob ep epb em emb op opb om omb
-+ ea oa epa ema opa oma r ue ueb de deb ze uo uob do dob zo trim0 trim1 trim2 trim3 trim4 vdd 0 res1
++ ea oa eab oab epa ema opa oma r ue ueb de deb ze uo uob do dob zo trim0 trim1 trim2 trim3 trim4 vdd 0 res1
 xload_p x1p vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xload_n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -99,5 +99,7 @@ xload_n x1n vcm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * within 0.0002% of the run without it
 .options reltol=1e-5 vntol=1e-7 trtol=200 klu bypass=1
 .save v(x1p) v(x1n) v(inp) v(inn) v(e) v(o) v(ep) v(em) v(op) v(om) v(ue) v(de) v(uo) v(do)
+.save v(vcm) v(ea) v(oa) v(xresonator.sum_even_p) v(xresonator.sum_even_n) v(xresonator.sum_odd_p)
++ v(xresonator.sum_odd_n)
 
 .end

@@ -13,7 +13,7 @@ Vclock clock_source 0 PULSE(0 {vdd} 2n 100p 100p 15.525n 31.25n)
 Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 {vdd} 60.35n {vdd} 60.45n 0)
 Rreset reset_source rst 50
-Xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd vss clkgen
+Xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa eab oab epa ema opa oma stb r vdd vss clkgen
 Cload_eb eb 0 40f
 Cload_ob ob 0 40f
 Cload_ea ea 0 60f

@@ -167,7 +167,9 @@ save @m.xreplica_in1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xreplica_in1.msky130_f
 save @m.xota2.xmin1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota2.xmin1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xota2.xmin2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota2.xmin2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xota2.xmtail.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmtail.msky130_fd_pr__nfet_01v8[vdsat] @m.xota2.xmsrc1.msky130_fd_pr__pfet_01v8[vds] @m.xota2.xmsrc1.msky130_fd_pr__pfet_01v8[vdsat] @m.xota2.xmsrc2.msky130_fd_pr__pfet_01v8[vds] @m.xota2.xmsrc2.msky130_fd_pr__pfet_01v8[vdsat] @m.xota2.xmcp1.msky130_fd_pr__pfet_01v8[vds] @m.xota2.xmcp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xota2.xmcp2.msky130_fd_pr__pfet_01v8[vds] @m.xota2.xmcp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xota2.xmcn1.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmcn1.msky130_fd_pr__nfet_01v8[vdsat] @m.xota2.xmcn2.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmcn2.msky130_fd_pr__nfet_01v8[vdsat] @m.xota2.xmsink1.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmsink1.msky130_fd_pr__nfet_01v8[vdsat] @m.xota2.xmsink2.msky130_fd_pr__nfet_01v8[vds] @m.xota2.xmsink2.msky130_fd_pr__nfet_01v8[vdsat]
 
 * run from the initial state, keep the last even phase
-tran 10p 311n 279n 10p uic
+* The first step from the initial state needs a 1 ps start: with 10 ps it did not converge at ff, 85 C,
+* 1.71 V on the extracted OTA1. The record is then on a 1 ps grid; the fit reads it every 10 ps.
+tran 1p 311n 279n 10p uic
 
 * saturation margin and common mode, OTA1, from 1 ns before the step
 let sat1 = 10

@@ -1,6 +1,6 @@
 * Four-phase clock generator
 
-.subckt clkgen clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd vss
+.subckt clkgen clk rst e eb o ob ep epb em emb op opb om omb ea oa eab oab epa ema opa oma stb r vdd vss
 
 * clock input and strobe
 Xclock_inverter_n clkb clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives stb stage and delay resistor
@@ -99,6 +99,10 @@ Xeven_advance_inverter_n even_enable_b even_enable vss vss sky130_fd_pr__nfet_01
 Xeven_advance_inverter_p even_enable_b even_enable vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matched sampling edges
 Xeven_advance_driver_n ea even_enable_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 fF, wide for matched sampling edges
 Xeven_advance_driver_p ea even_enable_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 60 fF, wide for matched sampling edges
+* The complement drives the summing plates' pmos. It comes from the enable, one stage ahead of ea,
+* so that the pmos opens first and the nmos on ea sets the sampling instant.
+Xeven_advance_complement_n eab even_enable vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two 4/0.35 pmos gates and wire, about 40 fF
+Xeven_advance_complement_p eab even_enable vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 4/0.35 pmos gates and wire, about 40 fF
 Xeven_plus_advance_na epa even_enable_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 fF
 Xeven_plus_advance_nb epa sign_even vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 fF
 Xeven_plus_advance_pa even_plus_advance_stack even_enable_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF, series pair
@@ -147,6 +151,10 @@ Xodd_advance_inverter_n odd_enable_b odd_enable vss vss sky130_fd_pr__nfet_01v8 
 Xodd_advance_inverter_p odd_enable_b odd_enable vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for matched sampling edges
 Xodd_advance_driver_n oa odd_enable_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 60 fF, wide for matched sampling edges
 Xodd_advance_driver_p oa odd_enable_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 60 fF, wide for matched sampling edges
+* The complement drives the summing plates' pmos. It comes from the enable, one stage ahead of oa,
+* so that the pmos opens first and the nmos on oa sets the sampling instant.
+Xodd_advance_complement_n oab odd_enable vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two 4/0.35 pmos gates and wire, about 40 fF
+Xodd_advance_complement_p oab odd_enable vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two 4/0.35 pmos gates and wire, about 40 fF
 Xodd_plus_advance_na opa odd_enable_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 fF
 Xodd_plus_advance_nb opa sign_odd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 fF
 Xodd_plus_advance_pa odd_plus_advance_stack odd_enable_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF, series pair

@@ -1,7 +1,7 @@
 * First resonator
 
 .subckt res1 inp inn x1p x1n x2p x2n vcm vrefp vrefn ibias e eb o ob ep epb em emb op opb om omb ea
-+ oa epa ema opa oma r ue ueb de deb ze uo uob do dob zo trim0 trim1 trim2 trim3 trim4 vdd vss
++ oa eab oab epa ema opa oma r ue ueb de deb ze uo uob do dob zo trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * DAC rest complements
 xzeb_n zeb ze vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter: the complement drives two gates
@@ -26,7 +26,8 @@ xcapacitors ci_even_p_left ci_even_p_right sum_even_p input_even_p dac_even_p gp
 
 * even input sampling, p side
 xsample_even_p inp input_even_p o ob vdd vss bootsw
-xbottom_even_p sum_even_p oa vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens first: sets the sampling instant
+xbottom_even_p sum_even_p oa vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens last on oa: sets the sampling instant
+xbottom_even_p_p sum_even_p oab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the input plate's jump kicks this plate to 1.46 V, where the nmos is off at ss_cold
 xinput_rest_even_p input_even_p e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input-side plate to vcm for the transfer
 xinput_rest_even_p_p input_even_p eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the plate comes down from up to 1.4 V, where the nmos is off
 xtransfer_even_p sum_even_p e summing_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing plate near vcm: lvt nmos alone
@@ -63,7 +64,8 @@ xshort_even_p ci_even_p_left r ci_even_p_right vss sky130_fd_pr__nfet_01v8_lvt w
 
 * even input sampling, n side
 xsample_even_n inn input_even_n o ob vdd vss bootsw
-xbottom_even_n sum_even_n oa vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vcm: body effect halves the overdrive at ss_cold
+xbottom_even_n sum_even_n oa vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens last on oa: sets the sampling instant
+xbottom_even_n_p sum_even_n oab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the input plate's jump kicks this plate to 1.46 V, where the nmos is off at ss_cold
 xinput_rest_even_n input_even_n e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input-side plate to vcm for the transfer
 xinput_rest_even_n_p input_even_n eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the plate comes down from up to 1.4 V, where the nmos is off
 xtransfer_even_n sum_even_n e summing_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vcm: body effect halves the overdrive at ss_cold
@@ -104,7 +106,8 @@ xshort_even_n ci_even_n_left r ci_even_n_right vss sky130_fd_pr__nfet_01v8_lvt w
 
 * odd input sampling, p side
 xsample_odd_p inp input_odd_p e eb vdd vss bootsw
-xbottom_odd_p sum_odd_p ea vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vcm: body effect halves the overdrive at ss_cold
+xbottom_odd_p sum_odd_p ea vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens last on ea: sets the sampling instant
+xbottom_odd_p_p sum_odd_p eab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the input plate's jump kicks this plate to 1.46 V, where the nmos is off at ss_cold
 xinput_rest_odd_p input_odd_p o vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input-side plate to vcm for the transfer
 xinput_rest_odd_p_p input_odd_p ob vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the plate comes down from up to 1.4 V, where the nmos is off
 xtransfer_odd_p sum_odd_p o summing_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vcm: body effect halves the overdrive at ss_cold
@@ -141,7 +144,8 @@ xshort_odd_p ci_odd_p_left r ci_odd_p_right vss sky130_fd_pr__nfet_01v8_lvt w=0.
 
 * odd input sampling, n side
 xsample_odd_n inn input_odd_n e eb vdd vss bootsw
-xbottom_odd_n sum_odd_n ea vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vcm: body effect halves the overdrive at ss_cold
+xbottom_odd_n sum_odd_n ea vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens last on ea: sets the sampling instant
+xbottom_odd_n_p sum_odd_n eab vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the input plate's jump kicks this plate to 1.46 V, where the nmos is off at ss_cold
 xinput_rest_odd_n input_odd_n o vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input-side plate to vcm for the transfer
 xinput_rest_odd_n_p input_odd_n ob vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the plate comes down from up to 1.4 V, where the nmos is off
 xtransfer_odd_n sum_odd_n o summing_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near vcm: body effect halves the overdrive at ss_cold

@@ -3,11 +3,11 @@
 .subckt rione vdd vss inp inn vrefp vrefn vcm ibias clk rst trim0 trim1 trim2 trim3 trim4 dp dn
 
 * phases
-xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd vss clkgen
+xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa eab oab epa ema opa oma stb r vdd vss clkgen
 
 * first resonator
 xres1 inp inn x1p x1n x2p x2n vcm vrefp vrefn ibias e eb o ob ep epb em emb op opb om omb ea
-+ oa epa ema opa oma r ue ueb de deb ze uo uob do dob zo trim0 trim1 trim2 trim3 trim4 vdd vss res1
++ oa eab oab epa ema opa oma r ue ueb de deb ze uo uob do dob zo trim0 trim1 trim2 trim3 trim4 vdd vss res1
 
 * second resonator
 xres2 x1p x1n x2p x2n vcm vrefp vrefn ibias e eb o ob ep epb em emb op opb om omb ea oa epa ema
@@ -31,6 +31,8 @@ cw_om om vss 15f
 cw_omb omb vss 15f
 cw_ea ea vss 15f
 cw_oa oa vss 15f
+cw_eab eab vss 15f
+cw_oab oab vss 15f
 cw_epa epa vss 15f
 cw_ema ema vss 15f
 cw_opa opa vss 15f

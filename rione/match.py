@@ -54,6 +54,7 @@ REFINED_LIMIT_UV = 20.0  # a tenth of a step at the code visits
 
 # CPU seconds of each ngspice run, by the thread that ran it
 CPU = {}
+PLATES = {}  # worst sampling plate error of each path over the decks of this run, V
 
 
 class MatchError(RuntimeError):
@@ -155,7 +156,7 @@ def clock_lines():
             "rclock clock_source clk 50",
             f"vreset reset_source 0 pwl(0 {{vdd}} {reset_fall:.6e} {{vdd}} {reset_fall + EDGE:.6e} 0)",
             "rreset reset_source rst 50",
-            "xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd 0 clkgen",
+            "xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa eab oab epa ema opa oma stb r vdd 0 clkgen",
             "cstrobe stb 0 30f"]
 
 
@@ -273,6 +274,15 @@ def schedule_text(visits, first=RESET_EDGES, vdd=1.8):
     for k in edge_phases(visits):
         advanced = "oa" if k % 2 == 1 else "ea"
         lines.append(f".meas tran fall{advanced}_{k} when v({advanced})={vdd / 2:.4f} fall=1 td={start_of(k):.6e}")
+    # summing-side plates of the sampling path as its sampling ends: at the clk edge that ends the phase,
+    # 0.4-0.6 ns before the advanced phase falls and its switches freeze what the plate holds
+    lines += ["", "* summing-side sampling plates as each sampling ends"]
+    for k in edge_phases(visits):
+        sampler = "even" if k % 2 == 1 else "odd"
+        at = f"at={start_of(k + 1):.6e}"
+        for side in ("p", "n"):
+            lines.append(f".meas tran plate{side}_{k} find v(xresonator.sum_{sampler}_{side}) {at}")
+        lines.append(f".meas tran platecm_{k} find v(vcm) {at}")
     for k in settle_phases(visits):
         for index, offset in enumerate(fill.SETTLE_TIMES):
             for side in ("p", "n"):
@@ -281,7 +291,8 @@ def schedule_text(visits, first=RESET_EDGES, vdd=1.8):
     return "\n".join(lines)
 
 
-MEASURE = re.compile(r"^\s*(statep|staten|inputp|inputn|main|signed|up|down|fallea|falloa|settlep|settlen)"
+MEASURE = re.compile(r"^\s*(statep|staten|inputp|inputn|main|signed|up|down|fallea|falloa|settlep|settlen|"
+                     r"platep|platen|platecm)"
                      r"_(\d+)(?:_(\d+))?\s*=\s*(\S+)")
 
 
@@ -329,6 +340,23 @@ def check_phases(visits, values, vdd):
         if held != wanted:
             raise MatchError(f"phase {visit.phase} ({visit.path}) wants DAC level {visit.v}, but its gates "
                              f"read up {gates[0]:.3f} V, down {gates[1]:.3f} V")
+
+
+def plate_errors(visits, values):
+    """Worst |plate - vcm| of each path's summing-side sampling plates as its samplings end, in V."""
+    worst = {}
+    for k in edge_phases(visits):
+        sampler = "even" if k % 2 == 1 else "odd"
+        if ("platecm", k) not in values:
+            raise MatchError(f"no vcm level at the end of phase {k}")
+        for side in ("p", "n"):
+            if (f"plate{side}", k) not in values:
+                raise MatchError(f"no {side} plate level at the end of phase {k}")
+            error = abs(values[(f"plate{side}", k)] - values[("platecm", k)])
+            worst[sampler] = max(worst.get(sampler, 0.0), error)
+    if set(worst) != {"even", "odd"}:
+        raise MatchError("the deck reads the sampling plates of one path only")
+    return worst
 
 
 def deck_dynamics(visits, values):
@@ -721,6 +749,10 @@ def run_deck(name, visits, conditions, trim_conditions, bits=False, settled=Fals
                     deck=Path(conditions["root"]) / "benches" / "match.sp")
     values = read_measures(text)
     check_phases(visits, values, vdd)
+    plates = plate_errors(visits, values)
+    for path in ("even", "odd"):
+        figure(f"plate_{path}_uv_{name}", plates[path] * 1e6)
+        PLATES[path] = max(PLATES.get(path, 0.0), plates[path])
     even, odd, fits = path_gains(visits, values, bits, settled)
     fits["dynamics"] = deck_dynamics(visits, values)
     fits["gain_even"] = float(np.mean(list(even.values())))
@@ -949,6 +981,8 @@ def main():
             figure(f"carry_{path}{suffix}", fits[path]["m"])
             figure(f"fit_rms_{path}_uv{suffix}", fits[path]["first_rms"] * 1e6)
             figure(f"code_rms_{path}_uv{suffix}", fits[path]["rms"] * 1e6)
+    for path in ("even", "odd"):
+        figure(f"plate_{path}_uv", PLATES[path] * 1e6)
     figure("model_cpu_s", model_cpu + blocks_cpu)
     figure("ngspice_cpu_s", sum(sum(runs) for runs in CPU.values()))
 

@@ -13,6 +13,7 @@ CM_LIMIT_MV = 25.0
 SETTLED_SPAN = 1e-9
 FIT_START = 0.1
 FIT_END = 0.002
+FIT_INTERVAL = 10e-12  # the fit's sample spacing, whatever the record's
 
 
 def average(time, trace, start, stop):
@@ -91,8 +92,10 @@ def measure(time, output, error_input, step_start, phase_end):
     remaining = np.abs(1 - fraction)
     ended = np.nonzero((np.arange(time.size) > first) & (remaining < FIT_END))[0]
     last = ended[0] if ended.size else time.size - 1
-    window = slice(first, last + 1)
-    damping, natural = second_order_poles(time[window], output[window] - final)
+    # samples every FIT_INTERVAL: a finer record (a deck that starts on a short step) is read on the same
+    # grid, since a prediction fit over finely interpolated samples sees almost no curvature
+    fit_time = time[first] + FIT_INTERVAL * np.arange(int((time[last] - time[first]) / FIT_INTERVAL + 1e-6) + 1)
+    damping, natural = second_order_poles(fit_time, np.interp(fit_time, time, output) - final)
     return {
         "pm_deg": phase_margin_deg(damping),
         "gain_db": gain_db,

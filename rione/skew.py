@@ -30,7 +30,7 @@ PHASES = (0.0, 0.25, 0.5, 0.75)
 
 # loads on each phase, as in benches/clkgen.sp
 LOADS = {"e": "60f", "o": "60f", "ea": "60f", "oa": "60f", "ep": "60f", "em": "60f", "op": "60f",
-         "om": "60f", "eb": "40f", "ob": "40f", "epb": "40f", "emb": "40f", "opb": "40f", "omb": "40f",
+         "om": "60f", "eb": "40f", "ob": "40f", "epb": "40f", "emb": "40f", "opb": "40f", "omb": "40f", "eab": "40f", "oab": "40f",
          "epa": "40f", "ema": "40f", "opa": "40f", "oma": "40f", "stb": "30f", "r": "40f"}
 TABLE = "skew.txt"
 
@@ -53,7 +53,7 @@ def deck_text(header, netlist):
              f"vreset reset_source 0 pwl(0 {{vdd}} {reset_fall:.6e} {{vdd}} {reset_fall + match.EDGE:.6e} 0)",
              "rreset reset_source rst 50",
              "", "* device under test",
-             "xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd 0 clkgen",
+             "xclock clk rst e eb o ob ep epb em emb op opb om omb ea oa eab oab epa ema opa oma stb r vdd 0 clkgen",
              "", "* switch and gate loads"]
     lines += [f"cload_{name} {name} 0 {value}" for name, value in LOADS.items()]
     lines += ["", ".control", "save v(oa) v(ea)",

@@ -590,3 +590,53 @@ def test_the_bench_fails_plainly_outside_signoff(tmp_path):
     assert done.returncode == 1
     assert "match: SIGNOFF_HEADER is not set" in done.stderr
     assert "Traceback" not in done.stderr
+
+
+def synthetic_plates(visits, even_error, odd_error):
+    """Plate and vcm levels at each sampling instant: each path's worst plate off vcm by its error once."""
+    values = {}
+    phases = match.edge_phases(visits)
+    for k in phases:
+        values[("platecm", k)] = 0.9001
+        values[("platep", k)] = 0.9001 + 20e-6
+        values[("platen", k)] = 0.9001 - 20e-6
+    even_phase = next(k for k in phases if k % 2 == 1)
+    odd_phase = next(k for k in phases if k % 2 == 0)
+    values[("platen", even_phase)] = 0.9001 + even_error
+    values[("platep", odd_phase)] = 0.9001 + odd_error
+    return values
+
+
+def test_plate_errors_read_each_path_against_vcm():
+    print("odd phases end the even path's sampling, even phases the odd path's: an even plate 2.5 mV above "
+          "vcm and an odd one 0.1 mV below read 2.5 and 0.1 mV, in both orders; a missing level fails")
+    visits = match.plan([5, 6], per_code=4)
+    found = match.plate_errors(visits, synthetic_plates(visits, 2.5e-3, -0.1e-3))
+    print(found)
+    assert found["even"] == pytest.approx(2.5e-3, abs=1e-9)
+    assert found["odd"] == pytest.approx(0.1e-3, abs=1e-9)
+    swapped = match.plate_errors(visits, synthetic_plates(visits, -0.1e-3, 2.5e-3))
+    assert swapped["even"] == pytest.approx(0.1e-3, abs=1e-9)
+    assert swapped["odd"] == pytest.approx(2.5e-3, abs=1e-9)
+    quiet = match.plate_errors(visits, synthetic_plates(visits, 0.0, 0.0))
+    assert quiet["even"] == pytest.approx(20e-6, abs=1e-9) and quiet["odd"] == pytest.approx(20e-6, abs=1e-9)
+    for key in (("platecm", match.edge_phases(visits)[0]), ("platep", match.edge_phases(visits)[-1])):
+        broken = synthetic_plates(visits, 2.5e-3, 0.0)
+        del broken[key]
+        with pytest.raises(match.MatchError):
+            match.plate_errors(visits, broken)
+
+
+def test_schedule_reads_the_sampling_plates_as_sampling_ends():
+    print("the schedule reads the even plates at the end of odd phases and the odd plates at the end of "
+          "even phases, at the clk edge that ends the phase")
+    visits = match.plan([5, 6], per_code=4)
+    text = match.schedule_text(visits, vdd=1.8)
+    for k in match.edge_phases(visits)[:2]:
+        sampler = "even" if k % 2 == 1 else "odd"
+        end = f"at={match.phase_start(k + 1):.6e}"
+        assert f".meas tran platep_{k} find v(xresonator.sum_{sampler}_p) {end}" in text
+        assert f".meas tran platen_{k} find v(xresonator.sum_{sampler}_n) {end}" in text
+        assert f".meas tran platecm_{k} find v(vcm) {end}" in text
+    values = match.read_measures(f"platep_{k} = 0.9012\nplatecm_{k} = 0.9001\n")
+    assert values[("platep", k)] == 0.9012

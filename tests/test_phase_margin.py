@@ -123,3 +123,14 @@ def test_missing_and_garbled_inputs_raise(tmp_path):
     (tmp_path / "run.log").write_text("sat1_mv = 12\n")
     with pytest.raises(WaveformError):
         runlog.need(runlog.figures(tmp_path / "run.log"), "cm1_offset_mv")
+
+
+def test_fine_record_reads_as_the_fit_grid():
+    print("the same steps sampled every 1 ps and every 10 ps give the same margins within 0.05 degree")
+    for damping in (0.5, 0.7071, 1.5):
+        coarse = phase_margin.measure(*step_response(damping, 2 * math.pi * 300e6), STEP_START, PHASE_END)
+        fine = phase_margin.measure(*step_response(damping, 2 * math.pi * 300e6, interval=1e-12),
+                                    STEP_START, PHASE_END)
+        print(damping, coarse["pm_deg"], fine["pm_deg"])
+        assert fine["pm_deg"] == pytest.approx(coarse["pm_deg"], abs=0.05)
+        assert fine["crossover_hz"] == pytest.approx(coarse["crossover_hz"], rel=1e-3)

@@ -51,6 +51,7 @@ comparators strobe on every rising clk edge, and every phase edge is derived fro
 | ep, em, op, om | E+, E-, O+, O- | crossed Ci switches, ping-pong caps |
 | eb, ob, epb, emb, opb, omb | complements | PMOS halves of transmission gates |
 | ea, oa, epa, ema, opa, oma | as above, falling earlier | bottom-plate (summing-side) switches: they open first and set each sampling instant |
+| eab, oab | complements of ea, oa, one stage ahead | PMOS halves of the summing-side sampling switches of Cs_in and Cdac (R28): the PMOS opens about 40-50 ps before the NMOS on ea or oa, which sets the instant |
 | stb | clk, buffered | comparator strobe |
 | r | rst, buffered | Ci shorts, register clear |
 
@@ -75,7 +76,7 @@ One block a file under cells/. Leaf cells are listed in signoff/rione.toml; the 
 | bootsw | in out en enb vdd vss |
 | ota1, ota2 | inp inn outp outn vcm ibias p1 p2 vdd vss |
 | comparator | inp inn refp refn clk q qb vdd vss |
-| clkgen | clk rst e eb o ob ep epb em emb op opb om omb ea oa epa ema opa oma stb r vdd vss |
+| clkgen | clk rst e eb o ob ep epb em emb op opb om omb ea oa eab oab epa ema opa oma stb r vdd vss |
 | res1_caps | see cells/res1_caps.spice (one port a plate) |
 | trimbank | b0 b1 b2 b3 b4 bh in sum rs vcm vdd vss |
 | quant | inp inn vrefp vrefn stb e o r ue ueb de deb ze uo uob do dob zo dp dn vdd vss |
