@@ -88,6 +88,27 @@ while side < 2
   let side = side + 1
 end
 
+* the even path's replica (code 15 and the half unit) on both sides
+* Its position in codes, 15 + (replica - code 15)/(code 16 - code 15), is where the two paths
+* match by this bank alone; the half unit's middle node takes part of its charge.
+let replica = vector(2)
+alter vb0 dc = supply
+alter vb1 dc = supply
+alter vb2 dc = supply
+alter vb3 dc = supply
+alter vb4 dc = 0
+alter vbh dc = supply
+let side = 0
+while side < 2
+  let level = 1.4 - side
+  alter @vin[pwl] = [ 0 0.9 2n 0.9 2.1n $&level 29n $&level 29.1n 0.9 ]
+  tran 10p 59n 27.9n 0.5n
+  let last = length(time) - 1
+  let replica[side] = v(total_charge)[last] - v(total_charge)[0]
+  destroy
+  let side = side + 1
+end
+
 * steps between adjacent codes as a share of the input capacitor's charge, each side
 let high = total[0,31]
 let low = total[32,63]
@@ -108,6 +129,10 @@ echo "step_min_pct = $&step_min"
 echo "step_mean_pct = $&step_mean"
 echo "span_lo_pct = $&span_lo"
 echo "span_hi_pct = $&span_hi"
+let position_high = 15 + (replica[0] - high[15]) / (high[16] - high[15])
+let position_low = 15 + (replica[1] - low[15]) / (low[16] - low[15])
+let replica_code = (position_high + position_low) / 2
+echo "replica_code = $&replica_code"
 .endc
 
 .end

@@ -81,14 +81,17 @@ xunit_b4_13 bridge far_b4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 xunit_b4_14 bridge far_b4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 xunit_b4_15 bridge far_b4 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
-* half unit, two units in series
+* half unit, a unit in series with a wider plate
+* The drawn middle node carries about 4 fF of wiring and reset junctions, which left two units in
+* series at 0.39 unit; the 2.5 um outer plate puts the drawn replica at 15.46-15.49 units, and this
+* schematic alone reads 15.57 (docs/notes/trimbank-half-unit-middle-node.md).
 xhalf_inner bridge half_middle sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xhalf_outer half_middle far_bh sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xhalf_outer half_middle far_bh sky130_fd_pr__cap_mim_m3_1 w=2.5 l=1.7 $ 9.9 fF: half a unit through the drawn middle node
 
 * idle unit
 * One unit keeps the attenuation near 1/33.5. On the extracted bank a wiring collar beside the
 * bridge capacitor sets the step near 0.0998% at ff, so that it follows the drawn Cs_in over
-* corners; this schematic alone reads about 0.0988% (docs/notes/trimbank-bridge-attenuation.md).
+* corners; this schematic alone reads about 0.0985% (docs/notes/trimbank-bridge-attenuation.md).
 xspare bridge vcm sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
 
 * bridge to the summing plate

@@ -32,8 +32,9 @@ TRUNK = 0.33                    # bridge trunk up the middle of a pair's gap: on
 PAIRS = (1, 3, 5)               # gaps (left of these columns) that hold a bridge trunk
 BUS = 0.4                       # met3 bridge bus above the ring
 COLLAR = 0.3                    # bridge met4 over the bridge capacitor's top and right border, from capm out
-COLLAR_TAB = 0.65               # and over its tab, from the right: sets the step at ff near 0.0998%
+COLLAR_TAB = 0.75               # and over its tab, from the right: sets the step at ff near 0.0998% with the wider half plate
 HALF_LANDING = 0.69             # the half pair's outer top plate lands on met3 this far above the bus
+HALF_OUTER_WIDTH = 2.5          # the half pair's outer plate, across: makes up for the middle node's 4 fF of wiring
 LINE = 0.33                     # vss met4 down the plain gaps, one via3 wide
 RISER = 0.28                    # met1 risers and met2 lines
 TRACK = 0.4                     # met3 tracks of the channel
@@ -256,7 +257,9 @@ def _draw_array(cell, array, y_bus, y_vss):
             elif entry in ("br", "ho"):     # straight up above the ring, to the bus or past it
                 end = y_bus + BUS / 2 if entry == "br" else y_bus + HALF_LANDING + 0.165
                 reach = end - (y + UNIT + mim.CAPM_M3_ENCLOSURE)
-                unit = mim.mim_cap(cell, x, y, UNIT, UNIT, tab=TAB, strip="corner",
+                # the outer unit grows to the left, away from its corner stub and its column's riser
+                width = UNIT if entry == "br" else HALF_OUTER_WIDTH
+                unit = mim.mim_cap(cell, x + UNIT - width, y, width, UNIT, tab=TAB, strip="corner",
                                    corner="upper left" if entry == "br" else "upper right", exit="up", reach=reach)
                 if entry == "br":
                     _bridge_collar(cell, unit)

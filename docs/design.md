@@ -95,13 +95,14 @@ One block a file under cells/. Leaf cells are listed in signoff/rione.toml; the 
   deb are complements for the PMOS switches to vrefp.
 - dp and dn: v = dp - dn, valid at each falling clk edge; they carry the decision of the last strobe.
 - trimbank: one bank for one side of one path. b0..b4 enable units of 1, 2, 4, 8, 16 Cu and bh a half
-  unit (two units in series). The even path's banks hold 15.5 units, the built-in offset, with b0..b3
-  and bh high; the odd path's banks follow the trim pins with bh low, so the two paths match at code
-  15.5 by unit counts and G_odd/G_even - 1 = (code - 15.5) x step. The bank's node B meets the side's
-  summing plate (sum) through the bridge capacitor, one whole idle unit from B to vcm sets the bridge
-  attenuation, and rs resets B and the half unit's middle node through transmission gates. Enabled far
-  plates follow in (Cs_in's input-side plate) and idle ones sit at vcm, each through a transmission
-  gate sized to its plates.
+  unit (a unit in series with a 2.5 um plate, which makes up for the drawn middle node's wiring: the
+  drawn replica holds 15.46-15.49 units over corners). The even path's banks hold 15.5 units, the
+  built-in offset, with b0..b3 and bh high; the odd path's banks follow the trim pins with bh low, so
+  the two paths match at code 15.5 by unit counts and G_odd/G_even - 1 = (code - 15.5) x step. The
+  bank's node B meets the side's summing plate (sum) through the bridge capacitor, one whole idle unit
+  from B to vcm sets the bridge attenuation, and rs resets B and the half unit's middle node through
+  transmission gates. Enabled far plates follow in (Cs_in's input-side plate) and idle ones sit at
+  vcm, each through a transmission gate sized to its plates.
 
 ## Conventions
 
@@ -133,7 +134,7 @@ modulator simulates their extracted netlists.
 |---|---|---|
 | ota1 | input pair common-centroid (ABBA twice) with dummies; tail and sinks interdigitated; cascodes in ABBA segments; CMFB switches and capacitors mirrored about the outputs | settle_extracted |
 | res1_caps | Cs_in and Cs_dac units of all four path sides interleaved in one common-centroid array with a ring of dummies; Ci1 and Cg the same way; one via3 at a corner of each trim unit, so a drawn unit carries 1.0-1.5% over the kit's model | caps_centre (the array's even/odd ratio, project row) and caps_ratio (printed) |
-| trimbank | units, bridge, half and idle units of one 1.7 um geometry, drawn once and used on both paths | bank_step |
+| trimbank | units, bridge, idle unit and the half pair's inner unit of one 1.7 um geometry, the half pair's outer plate 2.5 um wide; drawn once and used on both paths | bank_step |
 
 ## Trim budget
 
@@ -146,30 +147,39 @@ within +-0.005%.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| bank step, mean and largest (%) | 0.09963, 0.09972 | 0.09953, 0.09969 | 0.09952, 0.09967 | 0.09981, 0.09993 | extracted bank, `signoff run signoff/trimbank.toml` |
+| bank step, mean and largest (%) | 0.09960, 0.09969 | 0.09947, 0.09963 | 0.09946, 0.09962 | 0.09982, 0.09994 | extracted bank, `signoff sim signoff/trimbank.toml bank` |
+| even path's replica (code) | 15.476 | 15.489 | 15.489 | 15.461 | the same runs (replica_code) |
 | drawn Cs_in over 30 model units | +1.20% | +0.98% | +0.98% | +1.50% | extracted array, `signoff run signoff/res1_caps.toml` |
-| predicted in-loop step (%) | 0.09696 | 0.09708 | 0.09707 | 0.09684 | from the two rows above |
-| predicted 15.5 x step (%) | 1.503 | 1.505 | 1.505 | 1.501 | from the two rows above |
+| predicted in-loop step (%) | 0.09693 | 0.09702 | 0.09701 | 0.09686 | from the rows above |
+| predicted 15.5 x step (%) | 1.502 | 1.504 | 1.504 | 1.501 | from the rows above |
 
 The measured span, step and centre of the modulator's first resonator at each corner are the match
 bench's (README table, extracted). The margin left for the centre is a few thousandths of a percent,
-so any systematic even/odd offset shows directly in trim_low or trim_high. Measured in the loop
-(nominal circuit, 32-code sweeps in two decks of the clean-clone CI run of commit ee4970f,
-extracted):
+so any systematic even/odd offset shows directly in trim_low or trim_high.
 
-| figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| mean step, (span_hi - span_lo)/31 (%) | 0.0979 | 0.0983 | 0.0978 | 0.0979 |
-| centre (code) | 15.20 | 14.39 | 15.20 | 15.15 |
-| centre offset, (centre - 15.5) x mean step (%) | -0.029 | -0.109 | -0.029 | -0.034 |
-| 15.5 x mean step - 1.5 - abs(centre offset) (%) | -0.012 | -0.086 | -0.012 | -0.017 |
+Joint condition after extraction (R21). The bench's sweeps read the other path's concurrent sample
+as the even path's gain (docs/notes/match-concurrent-sample.md): -0.18 to -0.27 code of centre,
++0.8 to +0.9% of mean step and the odd path's 10-17 uV of scatter. Fitted out (one more column, on
+the same decks), the loop's mean step is the predicted one and the centre lies within 0.05 code of
+the replica. Nominal
+circuit, 32-code sweeps in two decks, extracted; tt from `signoff sim signoff/rione.toml match
+--corner tt --samples 0`, ss_hot and ff_cold from the bench's two sweep decks alone at the corner's
+supply and temperature. Figures in brackets are from before the half unit's fix
+(docs/notes/trimbank-half-unit-middle-node.md), refitted from earlier whole-bench runs whose
+figures equal those of the pending list:
 
-The mean step is 0.8-1.3% above the prediction at every corner; the centre's offset (more than a
-whole code at ss_cold) is what leaves trim_low short. The sweep's own scatter on a reading is about
-0.03% about the bank model (odd-path visits at 10-17 uV rms), so its largest step (0.1015-0.1035%,
-the lowest bit's weight) is not yet a reading of the bank at the 0.001% that the plan asks of the
-bench: held-code decks read the 15 to 16 and 7 to 8 carries at 0.0973 and 0.0974% at tt
-(docs/attempts/trim-step-extracted.md).
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bench as it fits: centre, span_lo, span_hi (code, %) | 15.29, -1.4961, +1.5371 | 15.29, -1.4948, +1.5364 | 15.24, -1.4916, +1.5420 |
+| concurrent sample fitted out: centre (code) | 15.52 (15.43 before) | 15.47 (15.38) | 15.51 (15.42) |
+| mean step (%) | 0.09696 | 0.09704 | 0.09694 |
+| span_lo, span_hi (%) | -1.5047, +1.5011 | -1.5009, +1.5072 | -1.5038, +1.5014 |
+| 15.5 x step - 1.5 - abs(centre offset) (%) | +0.0011 (-0.0032) | +0.0009 (-0.0063) | +0.0014 (-0.0049) |
+
+So the joint condition holds at tt, ss_hot and ff_cold by about 0.001% once the bench fits the
+concurrent sample, and the largest step reads 0.0978-0.0979%; as the bench fits now, trim_low reads
+-1.492 to -1.496% and trim_step 0.101-0.103%. ss_cold, where the bottom-plate switches leave a sampling
+error (R28), was not run: its landed sweep, refitted the same way, centres at 14.58.
 
 ## Behavioural model
 

@@ -49,3 +49,34 @@ In the clean-clone CI run of commit ee4970f, whose nominal sweep runs as two dec
 (docs/notes/ci-time-split-sweep.md), the nominal circuit at ss_cold reads 0.059% after trim and a
 drift of 0.136% with the code held; the 8 seeded corner decks are refused as before (31.5 to 299 uV
 rms), the seeded searches at 27 C being the same decks as before.
+
+## Attempt 4: the summing-side sampling plates held by transmission gates
+
+Cause (R28): at the start of each sampling phase the input plate's jump kicks the summing-side plate of
+Cs_in and Cdac to 1.18-1.46 V, where its lvt nmos alone is nearly off at ss_cold, so plates kicked up
+were still 1.8-2.5 mV above vcm near the end of the phase while plates kicked down settled; the sampled
+charge depended on the input and on the kick (docs/notes/res1-summing-plates-at-ss-cold.md).
+
+Change: each of the four plates (both paths, both sides, where the trim bank's bridge capacitor also
+ends) held by a transmission gate, the nmos on ea or oa and a 4/0.35 um lvt pmos on the new complements
+eab and oab from clkgen, which open one stage (42.6 ps at tt, 51 ps at ss_cold) before the nmos, so that
+the nmos still sets the sampling instant.
+
+Run: `signoff sim signoff/rione.toml match --corner ss_cold --samples 8` (the nominal circuit and 8
+seeded dies, extracted first resonator), before any other change of this landing.
+
+| figure at ss_cold | before (CI run of commit e3ddde7) | attempt 4 |
+|---|---|---|
+| seeded corner decks the fit refuses | 8 of 8 (31.5-299 uV rms) | none (code visits 0.8-7.6 uV rms even, 5.6-9.6 uV odd) |
+| plate error as sampling ends, worst of a run | up to 2.5 mV (odd plate, seed 1, from saved nodes) | 1.2-3.4 uV |
+| match_after, worst of 8 seeds | no value | 0.052% (0.0025-0.052%) |
+| drift_max_pct, seeded dies | no value | 0.0055-0.012% |
+| drift_max_pct, nominal circuit | 0.136% | 0.045% |
+| image_after (model), worst of 8 seeds | no value | -69.6 dBc |
+| sndr (model), worst of 8 seeds | no value | 54.1 dB |
+| nominal centre code | 14.39 | 15.22 |
+
+match_after, image_after and sndr are met at ss_cold with this change. The nominal circuit's drift of
+0.045% against the plan's 0.04% is a difference of two readings of different decks (the 27 C search of
+one visit a code against the corner's 32-code sweep), each good to about 0.01% (R26); the seeded dies,
+whose corner deck holds their codes four visits each, drift by at most 0.012%.

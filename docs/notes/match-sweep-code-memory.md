@@ -17,3 +17,6 @@ the second visit of each code, with the previous packet carried by the first fit
 read 0.109, 0.105, 0.107 and 0.131% at tt, ss_cold, ss_hot and ff_cold (clean-clone CI run,
 extracted). What is left (10-13 uV on the odd path against 1.5-3.8 uV on the even path, whose bank
 never changes) is not traced yet; trim_step stays pending (docs/attempts/trim-step-extracted.md).
+
+Traced later: the odd path's remainder is the other path's concurrent sample, which this plan
+leaves out of the odd path's fit (match-concurrent-sample.md).

@@ -22,3 +22,6 @@ step follows Cs_in. Extracted mean and largest step: tt 0.0996% / 0.0997%, ss_co
 step is 0.0970% (tt), 0.0971% (ss), 0.0968% (ff_cold): 15.5 of them give 1.503%, 1.505% and 1.501%.
 The schematic alone reads 0.0987% to 0.0988%. Margins are small: 0.00007% to the 0.1% limit and
 0.00007% to the span, both at ff_cold.
+
+Later the collar's run over the tab became 0.75 um, with the half pair's wider outer plate
+(trimbank-half-unit-middle-node.md).
