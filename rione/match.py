@@ -29,11 +29,21 @@ DEFAULT_CODE = 16
 # a seeded die's search: both ends, which set the span of the bit model, and the codes about the
 # centre, where the trimmed code of a die within +-0.4% of mismatch lies
 SEEDED_SEARCH = [0, 31] + list(range(11, 21))
+
+
+def gray(index):
+    """The reflected binary code of index: neighbours differ in one bit, so the parity alternates."""
+    return index ^ (index >> 1)
+
+
 # the sweeps over all codes: two decks side by side, each with its own reset, warm-up and memory
-# segment, one up from code 0 and one down from code 31, so that a slow drift after reset adds to the
-# steps of one deck what it takes from the other's; codes 15 and 16 are in both, which ties the two
-# decks' readings together
-SWEEP_PARTS = (list(range(0, 17)), list(range(31, 14, -1)))
+# segment, in Gray order, so that the code's parity, which orders each code's pair of visits,
+# alternates from code to code and every fitted visit follows the same order of input signs or its
+# mirror (docs/notes/match-sweep-sign-order.md); the second deck visits the complements of the
+# first's codes at the same times, so that a slow drift after reset adds to each weight of one deck
+# what it takes from the other's; codes 7 and 24 are in both, which ties the two decks' readings
+# together and gives each deck both states of bit 4
+SWEEP_PARTS = ([gray(index) for index in range(17)], [gray(index) ^ (CODES - 1) for index in range(17)])
 
 # schedule of a visit, from the rising clk edge that starts its phase
 INPUT_CHANGE = 5e-9
@@ -48,6 +58,10 @@ MEMORY_SEGMENT = [(1, -1), (0, 0), (-1, 1), (0, 0)]
 INPUT_LEVEL = 1.0  # V differential, the DAC level
 SETTLE_STEP = 0.05  # V, the least output step a transfer read for settling takes
 BITS = 5
+# the known step: in the sweeps, the odd path's visits at the codes whose bits 0 and 1 differ sample
+# the input this much larger, and the fit must read it as a step of that size; those codes are half of
+# every deck's, balanced against each bit, the parity and a linear drift in Gray order
+KNOWN_STEP = 0.001
 FIT_LIMIT_UV = 200.0
 REFINED_LIMIT_UV = 20.0  # a tenth of a step at the code visits
 
@@ -70,6 +84,7 @@ class Visit:
     code: int
     u: float
     v: int
+    scale: float = 1.0
 
 
 def phase_of(index):
@@ -84,7 +99,7 @@ def parity(code):
     return bin(int(code)).count("1") % 2
 
 
-def plan(codes, per_code=2):
+def plan(codes, per_code=2, known=False):
     """Visits of both paths: warm-up, the memory segment, then the input visits of each odd-path code.
 
     Every input visit samples u = +-INPUT_LEVEL and fires the DAC of the same sign, so that
@@ -97,16 +112,20 @@ def plan(codes, per_code=2):
     code to code, so that the remainders do not walk the state away.
     The memory segment gives each path its own DAC levels (and no input), which sets the state terms of
     the fit; the code visits are the same for both paths.
+    known (two visits a code) sets the odd path's visits at the known codes (known_code) to sample the
+    input 1 + KNOWN_STEP times larger: a known step through the same deck and fit.
     """
     if len(codes) == 0:
         raise MatchError("no trim code to measure")
     if per_code not in (1, 2, 4):
         raise MatchError(f"{per_code} visits a code: only 1, 2 or 4")
+    if known and per_code != 2:
+        raise MatchError("the known step is read on the settled visits: two visits a code")
     for code in codes:
         if not 0 <= int(code) < CODES or int(code) != code:
             raise MatchError(f"trim code {code} is not one of 0..{CODES - 1}")
-    items = [(codes[0], 0.0, 0, 0)] * WARM_VISITS
-    items += [(codes[0], 0.0, even, odd) for even, odd in MEMORY_SEGMENT]
+    items = [(codes[0], 0.0, 0, 0, 1.0)] * WARM_VISITS
+    items += [(codes[0], 0.0, even, odd, 1.0) for even, odd in MEMORY_SEGMENT]
     for index, code in enumerate(codes):
         if per_code == 1:
             signs = (1 - 2 * parity(code),)
@@ -115,13 +134,22 @@ def plan(codes, per_code=2):
         else:
             pair = (1, -1) if index % 2 == 0 else (-1, 1)
             signs = pair + pair[::-1]
-        items += [(code, sign * INPUT_LEVEL, sign, sign) for sign in signs]
+        scale = 1.0 + KNOWN_STEP if known and known_code(code) else 1.0
+        items += [(code, sign * INPUT_LEVEL, sign, sign, scale) for sign in signs]
     visits = []
     for index in range(2 * len(items)):
         path, sign = phase_of(index)
-        code, u, even, odd = items[index // 2]
-        visits.append(Visit(index, path, sign, int(code), u, even if path == "even" else odd))
+        code, u, even, odd, scale = items[index // 2]
+        if path == "even":
+            visits.append(Visit(index, path, sign, int(code), u, even))
+        else:
+            visits.append(Visit(index, path, sign, int(code), u, odd, scale))
     return visits
+
+
+def known_code(code):
+    """1 for a code whose bits 0 and 1 differ, where the sweeps read the known step."""
+    return (int(code) ^ (int(code) >> 1)) & 1
 
 
 def phase_start(index, first=RESET_EDGES):
@@ -210,8 +238,13 @@ def settle_phases(visits):
     return [visit.phase for visit in visits if visit.phase - start in (0, 1, 3, 4)]
 
 
-def schedule_text(visits, first=RESET_EDGES, vdd=1.8):
-    """Sources, measures and the transient of one condition, for benches/match.sp."""
+def schedule_text(visits, first=RESET_EDGES, vdd=1.8, hold_input=False):
+    """Sources, measures and the transient of one condition, for benches/match.sp.
+
+    hold_input keeps the last visit's input through the last transfer, which no path samples, where
+    it would otherwise return to zero: in Gray order each code's second visit transfers while the next
+    code's first input, of the same sign, is applied, and the odd path's transfer takes about 20 uV a
+    volt of the input that moves during it (docs/notes/match-sweep-sign-order.md)."""
     def start_of(index):
         return phase_start(index, first)
 
@@ -220,7 +253,9 @@ def schedule_text(visits, first=RESET_EDGES, vdd=1.8):
     reset_end = CLOCK_DELAY + (RESET_EDGES - 0.5) * PERIOD
 
     # input: the level for the path sampling in phase k is applied early in phase k
-    sampled = {visit.phase - 1: visit.u for visit in visits}
+    sampled = {visit.phase - 1: visit.u * visit.scale for visit in visits}
+    if hold_input:
+        sampled[last] = sampled[last - 1]
     input_changes = [(start_of(k) + INPUT_CHANGE, sampled.get(k, 0.0)) for k in range(-1, last + 1)]
     positive = step_points([(t, VCM + u / 2) for t, u in input_changes], VCM)
     negative = step_points([(t, VCM - u / 2) for t, u in input_changes], VCM)
@@ -473,24 +508,27 @@ def fit_path(states, others, inputs, levels, signs, groups, bits=False):
     return result
 
 
-def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False, codes=None):
+def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False, codes=None, scaled=None):
     """Second fit of one path on its code visits alone, with b from the first fit.
 
     The DAC-only visits set b but swing the state by 0.2 V or more, where the linear transfer leaves
     tens of uV of residual; the code visits keep the state within a few mV. Each code visit that
     follows another gives
     x(j) - b v(j) = -k[sign] x(j-1) + m y(j) - a(group) u(j) + r v(j-1) + c[sign],
-    where r is the previous packet (u and v of a code visit carry the same level). k and m are
-    fitted again where there are at least twice as many rows as unknowns, and else taken from the
-    first fit: on the 17 settled visits of one deck of a split sweep at ff_cold, a free k and m took
-    the bank's lowest weight to -0.05% in one deck and +0.24% in the other.
+    where r is the previous packet (u and v of a code visit carry the same level). k and m are those
+    of the first fit: on the 17 settled visits of one deck of a split sweep at ff_cold, a free k and m
+    took the bank's lowest weight to -0.05% in one deck and +0.24% in the other, and in Gray order
+    every settled visit follows the same states, so that k would follow a.
     With codes (the odd bank's code at each visit), only the visits that follow a visit at the same
-    code are fitted: the first visit at a new code carries memory of the previous code (the same sweep
-    in a shuffled code order leaves 16 uV on the odd path against 9 uV in code order), which the
-    product's static code never sees.
-    Returns the first fit's dictionary with a (a0, w), c, k, m, r, the residuals and their rms replaced.
+    code are fitted, each after the same order of input signs or its mirror when the codes run in
+    Gray order: the odd path keeps a memory of that order (docs/notes/match-sweep-sign-order.md).
+    scaled marks the visits of the known step, whose input u is taken at its planned level (the sampled
+    input over its scale) and carries a(group) (1 + s): s is the step read, with a(group) of the first
+    fit, which took the sampled input, in its column.
+    Returns the first fit's dictionary with a (a0, w), c, r, s, the residuals and their rms replaced.
     """
     count = len(states)
+    scaled = scaled or [False] * count
     rows = [j for j in range(1, count) if inputs[j] != 0 and inputs[j - 1] != 0
             and (codes is None or codes[j] == codes[j - 1])]
     coded = sorted({groups[j] for j in range(1, count) if inputs[j] != 0})
@@ -498,33 +536,28 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     if not bits and names != coded:
         raise MatchError(f"codes {sorted(set(coded) - set(names))} have no code visit after another")
     gains = [("a0",)] + [("w", bit) for bit in range(BITS)] if bits else [("a", name) for name in names]
+    if any(scaled[j] for j in rows):
+        gains.append(("s",))
     # the phase signs that the fitted visits hold: after a visit at the same code, one sign only, and
     # the previous packet then has the opposite level to this visit's input, so that r would join a:
     # the first fit's p and q carry the previous packet there
     present = sorted({signs[j] for j in rows})
-    free = ["k" + sign for sign in present] + ["m"]
     offsets = ["c" + sign for sign in present] + (["r"] if codes is None else [])
-    columns = free + offsets + gains
-    if len(rows) < 2 * len(columns):
-        columns = offsets + gains
-        free = []
+    columns = offsets + gains
     if len(rows) < len(columns) + 1:
         raise MatchError(f"{len(rows)} code visits cannot refine {len(columns)} coefficients")
     matrix, target = [], []
     for j in rows:
         row = dict.fromkeys(columns, 0.0)
-        known = stage["b"] * levels[j]
-        if free:
-            row["k" + signs[j]] = -states[j - 1]
-            row["m"] = others[j]
-        else:
-            known += -stage["k"][signs[j]] * states[j - 1] + stage["m"] * others[j]
+        known = stage["b"] * levels[j] - stage["k"][signs[j]] * states[j - 1] + stage["m"] * others[j]
         row["c" + signs[j]] = 1.0
         if "r" in columns:
             row["r"] = levels[j - 1]
         else:
             known += stage["p"] * inputs[j - 1] + stage["q"] * levels[j - 1]
         set_gain(row, inputs[j], groups[j], bits)
+        if ("s",) in row and scaled[j]:
+            row[("s",)] = -inputs[j] * first_gain(stage, groups[j], bits)
         matrix.append([row[column] for column in columns])
         target.append(states[j] - known)
     matrix, target = np.array(matrix), np.array(target)
@@ -536,10 +569,8 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     residual[rows] = target - matrix @ solution
     result = dict(stage)
     result.update({"c": {sign: value.get("c" + sign, stage["c"][sign]) for sign in "+-"},
-                   "r": value.get("r", 0.0), "residual": residual, "rows": rows,
+                   "r": value.get("r", 0.0), "s": value.get(("s",)), "residual": residual, "rows": rows,
                    "rms": float(np.sqrt(np.mean(residual[rows] ** 2))), "first_rms": stage["rms"]})
-    if free:
-        result.update({"k": {sign: value.get("k" + sign, stage["k"][sign]) for sign in "+-"}, "m": value["m"]})
     if bits:
         result["a0"] = value[("a0",)]
         result["w"] = [value[("w", bit)] for bit in range(BITS)]
@@ -549,6 +580,13 @@ def refine_path(stage, states, others, inputs, levels, signs, groups, bits=False
     return result
 
 
+def first_gain(stage, group, bits):
+    """a(group) of the first fit."""
+    if bits:
+        return stage["a0"] + float(np.dot(stage["w"], bits_of(group)))
+    return stage["a"][group]
+
+
 def path_gains(visits, values, bits=False, settled=False):
     """G = a/b of each path by odd-path code, and each path's fit.
 
@@ -556,11 +594,12 @@ def path_gains(visits, values, bits=False, settled=False):
     (all codes, or the search's) the even path has one G and the odd path the bank's bit model,
     and the raw G of each code is its model value plus the residual of its last fitted visit.
     settled fits only the visits that follow a visit at the same code (two or more visits a code).
+    A deck with the known step gives the odd path's reading of it, in %, as known_pct.
     """
     fits, raw = {}, {}
     for path in ("even", "odd"):
         own = [visit for visit in visits if visit.path == path]
-        states, others, inputs = [], [], []
+        states, others, inputs, planned = [], [], [], []
         for visit in own:
             state = values.get(("state", visit.phase))
             other = values.get(("state", visit.phase - 1), 0.0 if visit.phase == 0 else None)
@@ -570,15 +609,21 @@ def path_gains(visits, values, bits=False, settled=False):
             states.append(state)
             others.append(other)
             inputs.append(sampled if visit.u != 0 else 0.0)
+            planned.append(sampled / visit.scale if visit.u != 0 else 0.0)
         levels = [visit.v * DAC_LEVEL for visit in own]
+        scaled = [visit.scale != 1.0 for visit in own]
         signs = [visit.sign for visit in own]
         groups = [visit.code for visit in own]
         if bits and path == "even":
             groups = ["all" if u != 0 else group for group, u in zip(groups, inputs)]
         stage = fit_path(states, others, inputs, levels, signs, groups, bits=bits and path == "odd")
         codes = [visit.code for visit in own] if settled else None
-        fits[path] = refine_path(stage, states, others, inputs, levels, signs, groups, bits=bits and path == "odd",
-                                 codes=codes)
+        fits[path] = refine_path(stage, states, others, planned, levels, signs, groups, bits=bits and path == "odd",
+                                 codes=codes, scaled=scaled)
+        if any(scaled):
+            if fits[path]["s"] is None:
+                raise MatchError(f"the {path} path's fitted visits hold no reading of the known step")
+            fits[path]["known_pct"] = 100.0 * fits[path]["s"]
     codes = sorted(fits["odd"]["a"])
     if bits:
         gain_even = fits["even"]["a"]["all"] / fits["even"]["b"]
@@ -587,7 +632,7 @@ def path_gains(visits, values, bits=False, settled=False):
         odd_fit["raw"] = {code: odd_fit["a"][code] / odd_fit["b"] for code in codes}
         for j, visit in enumerate(visit for visit in visits if visit.path == "odd"):
             if j in odd_fit["rows"]:
-                u = values[("input", visit.phase - 1)]
+                u = values[("input", visit.phase - 1)] / visit.scale
                 odd_fit["raw"][visit.code] = (odd_fit["a"][visit.code] - odd_fit["residual"][j] / u) / odd_fit["b"]
     else:
         even = {code: a / fits["even"]["b"] for code, a in fits["even"]["a"].items()}
@@ -745,7 +790,7 @@ def run_deck(name, visits, conditions, trim_conditions, bits=False, settled=Fals
     (run / "conditions.sp").write_text(conditions_text(conditions["header"], conditions["netlist"],
                                                        conditions["root"], trim_conditions))
     vdd = 1.8 if trim_conditions else conditions["vdd"]
-    text = simulate(name, schedule_text(visits, first, vdd), conditions["folder"],
+    text = simulate(name, schedule_text(visits, first, vdd, hold_input=settled), conditions["folder"],
                     deck=Path(conditions["root"]) / "benches" / "match.sp")
     values = read_measures(text)
     check_phases(visits, values, vdd)
@@ -813,15 +858,19 @@ def drift_max(searched, corner):
 
 def sweep(name, conditions, trim_conditions):
     """All 32 codes, two visits a code, the second fitted (settled), in the decks of SWEEP_PARTS side by
-    side, one ngspice thread each in its own folder; the bank's bit model over both decks.
-    Returns the joint model (joint_bank) and, for each deck, a suffix naming its codes and its fits."""
+    side, one ngspice thread each in its own folder; the bank's bit model over both decks. Each deck
+    reads the known step at half its codes, and the sweep's reading is their mean, as its weights are
+    read from both decks.
+    Returns the joint model (joint_bank, with known_pct) and, for each deck, a suffix naming its codes
+    and its fits."""
     frame_of(conditions, trim_conditions)  # once, before the decks that read it
     names = [f"{name}_{part[0]}_{part[-1]}" for part in SWEEP_PARTS]
     with ThreadPoolExecutor(len(SWEEP_PARTS)) as pool:
-        jobs = [pool.submit(run_deck, deck, plan(part, per_code=2), conditions, trim_conditions, bits=True,
-                            settled=True) for deck, part in zip(names, SWEEP_PARTS)]
+        jobs = [pool.submit(run_deck, deck, plan(part, per_code=2, known=True), conditions, trim_conditions,
+                            bits=True, settled=True) for deck, part in zip(names, SWEEP_PARTS)]
     decks = [job.result() for job in jobs]
     bank = joint_bank([mismatches(even, fits["odd"]["raw"]) for even, _, fits in decks])
+    bank["known_pct"] = float(np.mean([fits["odd"]["known_pct"] for _, _, fits in decks]))
     return bank, [(f"_codes{part[0]}_{part[-1]}", fits) for part, (_, _, fits) in zip(SWEEP_PARTS, decks)]
 
 
@@ -924,6 +973,7 @@ def main():
         figure("centre_code", (CODES - 1) * -low / (high - low))
         for bit, weight in enumerate(bank["weights"]):
             figure(f"weight_b{bit}_pct", weight)
+        figure("known_step_pct", bank["known_pct"])
         figure("sweep_deck_offset_pct", bank["offsets"][-1] - bank["offsets"][0])
         figure("bank_fit_residual_max_pct", bank["residual_max"])
         figure("span_lo_raw_pct", raw_low)
@@ -981,6 +1031,8 @@ def main():
             figure(f"carry_{path}{suffix}", fits[path]["m"])
             figure(f"fit_rms_{path}_uv{suffix}", fits[path]["first_rms"] * 1e6)
             figure(f"code_rms_{path}_uv{suffix}", fits[path]["rms"] * 1e6)
+        if "known_pct" in fits["odd"]:
+            figure(f"known_step_pct{suffix}", fits["odd"]["known_pct"])
     for path in ("even", "odd"):
         figure(f"plate_{path}_uv", PLATES[path] * 1e6)
     figure("model_cpu_s", model_cpu + blocks_cpu)

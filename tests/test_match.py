@@ -237,15 +237,20 @@ def test_one_visit_a_code_takes_the_parity_sign():
 
 
 def sweep_values(weights, offset=-0.015, k=1.004, m=-0.007, q=3e-5, noise=0.0, extra=None, seed=2,
-                 per_code=1, kick=0.0, codes=None, dac=0.2, drift=0.0):
+                 per_code=1, kick=0.0, codes=None, dac=0.2, drift=0.0, known=False, memory=0.0):
     """Measures of a sweep over all codes (or the given codes, in their order) from the transfer
     equation with a bank of known weights, the previous phase's output and the previous packet; kick
     (V a unit changed) lands on the odd path's first visit at a new code; dac is b of both paths;
-    drift is a change of the odd path's gain from the first visit to the last, linear in time."""
+    drift is a change of the odd path's gain from the first visit to the last, linear in time; known
+    adds the known step's visits, which sample their scaled input; memory (V) is an offset of the odd
+    path's input visits times the product of the signs of its two input visits before."""
     generator = np.random.default_rng(seed)
-    visits = match.plan(list(range(32)) if codes is None else codes, per_code=per_code)
+    visits = match.plan(list(range(32)) if codes is None else codes, per_code=per_code, known=known)
     values, state, level = {}, {"even": 0.0, "odd": 0.0}, {"even": 0, "odd": 0}
     previous = visits[1].code
+    # the signs before the first code visit as a code of the other parity would have left them
+    first = next(float(np.sign(visit.u)) for visit in visits if visit.path == "odd" and visit.u != 0)
+    history = [-first, first]
     for visit in visits:
         other = state["odd" if visit.path == "even" else "even"]
         gain = 1.0
@@ -257,12 +262,16 @@ def sweep_values(weights, offset=-0.015, k=1.004, m=-0.007, q=3e-5, noise=0.0, e
             change = kick * sum(abs(a - b) * 2 ** bit for bit, (a, b) in
                                 enumerate(zip(match.bits_of(visit.code), match.bits_of(previous))))
             previous = visit.code
+            if visit.u != 0:
+                change += memory * history[0] * history[1]
+                history = [history[1], float(np.sign(visit.u))]
         c = 1e-3 if visit.sign == "+" else -2e-3
-        state[visit.path] = (-k * state[visit.path] + m * other - dac * gain * visit.u + dac * visit.v
+        sampled = visit.u * visit.scale
+        state[visit.path] = (-k * state[visit.path] + m * other - dac * gain * sampled + dac * visit.v
                              + q * level[visit.path] + c + change + generator.normal(0.0, noise))
         level[visit.path] = visit.v
         values[("state", visit.phase)] = state[visit.path]
-        values[("input", visit.phase - 1)] = visit.u
+        values[("input", visit.phase - 1)] = sampled
     return visits, values
 
 
@@ -344,7 +353,8 @@ def test_joint_bank_recovers_weights_and_the_decks_offset():
 def test_joint_bank_shows_a_bad_reading_of_either_deck():
     print("a reading 0.03% off, in the first deck and then in the second: the residual and the raw value show it")
     weights = [0.001 * 2 ** bit for bit in range(5)]
-    for deck, code in ((0, 9), (1, 24)):
+    # code 20 is read by the second deck alone (24 is in both, whose raw value is the mean of the two)
+    for deck, code in ((0, 9), (1, 20)):
         bank = match.joint_bank(bank_parts(weights, -0.0155, [0.0, 0.0], extra={(deck, code): 0.03}))
         assert bank["residual_max"] > 0.02
         assert bank["raw"][code] - bank["model"][code] > 0.02
@@ -398,10 +408,10 @@ def split_sweep(parts, **options):
 
 
 def test_decks_up_and_down_cancel_a_gain_drift_after_reset():
-    print("the odd gain drifts by 0.02% over each deck: one deck up and one down keep the 0.1% step")
+    print("the odd gain drifts by 0.02% over each deck: the Gray deck and its complement keep the 0.1% step")
     bank = split_sweep(match.SWEEP_PARTS, drift=0.0002)
     low, high, largest, smallest = match.span_and_steps(bank["model"])
-    print(f"up and down: steps {smallest:.5f} to {largest:.5f}%, residual {bank['residual_max']:.5f}%")
+    print(f"Gray and complement: steps {smallest:.5f} to {largest:.5f}%, residual {bank['residual_max']:.5f}%")
     assert largest == pytest.approx(0.1, abs=2e-5)
     assert smallest == pytest.approx(0.1, abs=2e-5)
     assert bank["residual_max"] > 0.005  # the drift stays visible in the raw readings
@@ -496,20 +506,18 @@ def odd_path(visits, values):
     return states, others, inputs, levels, [visit.sign for visit in own], [visit.code for visit in own]
 
 
-def test_refined_fit_frees_k_and_m_only_on_twice_the_unknowns():
-    print("k- set 0.001 off in the first fit: 32 settled visits (all - phases) refit it to 1.004, the 17 of a split deck keep it")
+def test_refined_fit_keeps_k_and_m_of_the_first_fit():
+    print("k- set 0.001 off in the first fit: the refined fit keeps it, on 32 settled visits and on the 17 of a split deck")
     weights = [0.001 * 2 ** bit for bit in range(5)]
-    for codes, refitted in ((list(range(32)), True), (match.SWEEP_PARTS[0], False)):
+    for codes in (list(range(32)), match.SWEEP_PARTS[0]):
         visits, values = sweep_values(weights, per_code=2, codes=codes, k=1.004)
         data = odd_path(visits, values)
         stage = match.fit_path(*data, bits=True)
         assert stage["k"]["-"] == pytest.approx(1.004, abs=1e-9)
         wrong = dict(stage, k={"+": stage["k"]["+"], "-": 1.005})
         result = match.refine_path(wrong, *data, bits=True, codes=data[5])
-        if refitted:
-            assert result["k"]["-"] == pytest.approx(1.004, abs=1e-6)
-        else:
-            assert result["k"]["-"] == 1.005
+        assert result["k"]["-"] == 1.005
+        assert result["m"] == stage["m"]
 
 
 def test_refined_fit_needs_enough_code_visits():
@@ -640,3 +648,176 @@ def test_schedule_reads_the_sampling_plates_as_sampling_ends():
         assert f".meas tran platecm_{k} find v(vcm) {end}" in text
     values = match.read_measures(f"platep_{k} = 0.9012\nplatecm_{k} = 0.9001\n")
     assert values[("platep", k)] == 0.9012
+
+def test_sweep_parts_cover_every_code_in_gray_order():
+    print("two decks of 17 codes: all 32 codes, 7 and 24 in both, one bit changed a code, parity alternating, "
+          "the second deck the complement of the first at each time")
+    first, second = match.SWEEP_PARTS
+    assert sorted(set(first) | set(second)) == list(range(32))
+    assert set(first) & set(second) == {7, 24}
+    assert first[:6] == [0, 1, 3, 2, 6, 7]
+    for part in (first, second):
+        assert all(bin(a ^ b).count("1") == 1 for a, b in zip(part, part[1:]))
+        assert all(match.parity(a) != match.parity(b) for a, b in zip(part, part[1:]))
+    assert all(a ^ b == 31 for a, b in zip(first, second))
+
+
+def odd_sign_histories(codes, depth=6):
+    """The input signs of the odd path's visits before each fitted (second) visit, times its own sign."""
+    own = [visit for visit in match.plan(codes, per_code=2) if visit.path == "odd" and visit.u != 0]
+    histories = set()
+    for j in range(depth + 1, len(own), 2):
+        sign = np.sign(own[j].u)
+        histories.add(tuple(int(np.sign(visit.u) * sign) for visit in own[j - depth:j]))
+    return histories
+
+
+def test_gray_order_gives_every_fitted_visit_one_history():
+    print("in Gray order every fitted visit follows the same input signs (times its own); in binary order several")
+    for part in match.SWEEP_PARTS:
+        assert len(odd_sign_histories(part)) == 1
+    binary = len(odd_sign_histories(list(range(17))))
+    print(f"binary order: {binary} histories")
+    assert binary > 2
+
+
+def test_gray_order_keeps_a_memory_of_the_sign_order_out_of_the_steps():
+    print("a 20 uV memory of the odd path's last two input signs: Gray decks read every step 0.1% within 0.001%, "
+          "binary decks up and down spread the steps by more than 0.004%")
+    bank = split_sweep(match.SWEEP_PARTS, memory=20e-6)
+    low, high, largest, smallest = match.span_and_steps(bank["model"])
+    print(f"Gray: steps {smallest:.6f} to {largest:.6f}%")
+    # the memory segment's visits carry no memory, so the first fit's k, m, p and q, which a deck of 17
+    # codes keeps, take up a little of it
+    assert largest == pytest.approx(0.1, abs=0.001)
+    assert smallest == pytest.approx(0.1, abs=0.001)
+    bank = split_sweep((list(range(0, 17)), list(range(31, 14, -1))), memory=20e-6)
+    low, high, largest, smallest = match.span_and_steps(bank["model"])
+    print(f"binary: steps {smallest:.5f} to {largest:.5f}%")
+    assert largest - smallest > 0.004
+
+
+def test_known_step_scales_the_odd_visits_of_half_the_codes():
+    print("known: the odd path's visits at codes whose bits 0 and 1 differ sample 1.001 times the input; "
+          "the even path's and the other codes' do not; half of each deck, balanced against every bit")
+    visits = match.plan([0, 1, 2, 3], per_code=2, known=True)
+    plain = match.plan([0, 1, 2, 3], per_code=2)
+    assert len(visits) == len(plain)
+    odd = {(visit.code, visit.scale) for visit in visits if visit.path == "odd" and visit.u != 0}
+    assert odd == {(0, 1.0), (1, 1.0 + match.KNOWN_STEP), (2, 1.0 + match.KNOWN_STEP), (3, 1.0)}
+    assert all(visit.scale == 1.0 for visit in visits if visit.path == "even" or visit.u == 0)
+    assert all(visit.scale == 1.0 for visit in plain)
+    for part in match.SWEEP_PARTS:
+        flags = np.array([match.known_code(code) for code in part[:16]])
+        assert flags.sum() == 8
+        for bit in range(4):
+            assert sum(flags * np.array([(code >> bit) & 1 for code in part[:16]])) == 4
+        assert sum(flags * np.arange(16)) == sum((1 - flags) * np.arange(16))
+    with pytest.raises(match.MatchError):
+        match.plan([5, 6], per_code=4, known=True)
+
+
+def test_schedule_applies_the_known_scale_to_the_odd_path_input_alone():
+    print("the p source steps to 0.9 + 1.001/2 = 1.4005 V (0.3995 V) in the phases the odd path samples at a "
+          "known code, else to 1.4 V (0.4 V)")
+    visits = match.plan([1, 3], per_code=2, known=True)
+    text = match.schedule_text(visits)
+    positive = next(line for line in text.splitlines() if line.startswith("vinput_p"))
+    values = positive.split("(", 1)[1].rstrip(")").split()
+    points = [(float(t), float(v)) for t, v in zip(values[0::2], values[1::2])]
+    for visit in visits:
+        if visit.u == 0:
+            continue
+        start = match.phase_start(visit.phase - 1) + match.INPUT_CHANGE + 2 * match.EDGE
+        level = [v for t, v in points if t <= start][-1]
+        wanted = 0.9 + visit.u * visit.scale / 2
+        assert level == pytest.approx(wanted, abs=1e-9)
+        assert (visit.scale != 1.0) == (visit.path == "odd" and visit.code == 1)
+
+
+def known_reading(noise=0.0, seed=2, codes=None):
+    """The known step read through a synthetic deck of the first sweep part (or the given codes)."""
+    weights = [0.001 * 2 ** bit for bit in range(5)]
+    visits, values = sweep_values(weights, per_code=2, codes=codes or match.SWEEP_PARTS[0], known=True,
+                                  noise=noise, seed=seed)
+    even, _, fits = match.path_gains(visits, values, bits=True, settled=True)
+    return fits, match.mismatches(even, fits["odd"]["raw"])
+
+
+def test_known_step_reads_a_tenth_of_a_percent():
+    print("a 0.1% larger input at half the codes reads 0.1000% (noise-free within 1e-6%, with 0.7 uV rms within "
+          "0.001% on five seeds); the steps and raw readings stay those of the bank")
+    fits, raw = known_reading()
+    print(f"known step {fits['odd']['known_pct']:.6f}%")
+    assert fits["odd"]["known_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert "known_pct" not in fits["even"]
+    for code in match.SWEEP_PARTS[0]:
+        assert raw[code] == pytest.approx(-1.5 + 0.1 * code, abs=1e-6)
+    for seed in range(5):
+        fits, _ = known_reading(noise=0.7e-6, seed=seed)
+        print(f"seed {seed}: {fits['odd']['known_pct']:.5f}%")
+        assert fits["odd"]["known_pct"] == pytest.approx(0.1, abs=0.001)
+
+
+def test_known_step_keeps_its_sign(monkeypatch):
+    print("a 0.1% smaller input reads -0.1000%")
+    monkeypatch.setattr(match, "KNOWN_STEP", -0.001)
+    fits, _ = known_reading()
+    assert fits["odd"]["known_pct"] == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_known_step_without_its_input_fails():
+    print("a deck that lost the input measure of a known visit gives no figure")
+    weights = [0.001 * 2 ** bit for bit in range(5)]
+    visits, values = sweep_values(weights, per_code=2, codes=match.SWEEP_PARTS[0], known=True)
+    scaled = next(visit for visit in visits if visit.scale != 1.0)
+    del values[("input", scaled.phase - 1)]
+    with pytest.raises(match.MatchError):
+        match.path_gains(visits, values, bits=True, settled=True)
+
+
+def test_schedule_holds_the_last_input_through_the_last_transfer_when_asked():
+    print("hold_input: the p source ends at the last visit's level (1.4 V for a last input of +1 V, 0.4 V for "
+          "-1 V), else at 0.9 V")
+    for codes, last, held in (([0, 1], 1.0, 1.4), ([1, 3], -1.0, 0.4)):
+        visits = match.plan(codes, per_code=2)
+        assert [visit.u for visit in visits if visit.path == "odd"][-1] == last
+        for hold, final in ((True, held), (False, 0.9)):
+            text = match.schedule_text(visits, hold_input=hold)
+            positive = next(line for line in text.splitlines() if line.startswith("vinput_p"))
+            assert float(positive.rstrip(")").split()[-1]) == pytest.approx(final, abs=1e-9)
+
+
+def sweep_case(part, drop=None):
+    """The fits of one tt sweep deck of the extracted resonator, from its measures in tests/cases."""
+    text = (CASES / f"match_sweep_tt_codes{part[0]}_{part[-1]}.log").read_text()
+    if drop is not None:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(drop))
+    visits = match.plan(part, per_code=2, known=True)
+    return match.path_gains(visits, match.read_measures(text), bits=True, settled=True)
+
+
+def test_tt_sweep_decks_read_the_known_step():
+    print("the tt sweep decks (extracted resonator): known step 0.1% within 0.001% as the bench reads it (mean of "
+          "the two decks), each deck within 0.0015%; odd code visits under 1 uV rms; bank model within 0.002%")
+    readings, parts = [], []
+    for part in match.SWEEP_PARTS:
+        even, _, fits = sweep_case(part)
+        print(f"deck {part[0]}-{part[-1]}: known {fits['odd']['known_pct']:.5f}%, "
+              f"odd code visits {fits['odd']['rms'] * 1e6:.2f} uV rms")
+        assert fits["odd"]["known_pct"] == pytest.approx(0.1, abs=0.0015)
+        assert fits["odd"]["rms"] < 1e-6
+        readings.append(fits["odd"]["known_pct"])
+        parts.append(match.mismatches(even, fits["odd"]["raw"]))
+    assert np.mean(readings) == pytest.approx(0.1, abs=0.001)
+    bank = match.joint_bank(parts)
+    low, high, largest, smallest = match.span_and_steps(bank["model"])
+    print(f"steps {smallest:.5f} to {largest:.5f}%, residual {bank['residual_max']:.5f}%")
+    assert bank["residual_max"] < 0.002
+    assert 0.09 < smallest <= largest < 0.1
+
+
+def test_tt_sweep_deck_with_a_missing_state_fails():
+    print("the same deck without the state of one code visit gives no figure")
+    with pytest.raises(match.MatchError):
+        sweep_case(match.SWEEP_PARTS[0], drop="statep_60 ")

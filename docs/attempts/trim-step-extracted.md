@@ -14,6 +14,7 @@ ratio 1:2:4:8:16, and the largest step is the 15 to 16 or the 7 to 8 carry, or b
 | 1 | the code changes early in the odd path's sampling phase, while the bridge node's reset holds it, in place of its transfer phase | 0.131% at tt (weights 0.0911, 0.1741, 0.3834, 0.7795, 1.5512%) | 9.1 uV | yes: no charge of a code change reaches the integrator |
 | 2 | two visits a code, ordered by the code's parity, and only the visits that follow a visit at the same code fitted (tests/test_match.py: a 2 uV kick a changed unit moves the steps by 0.006% in a fit of every visit and leaves them within 1e-5% here) | 0.109 / 0.105 / 0.107 / 0.131% (weight of bit 0 0.1086, 0.1054, 0.1072, 0.0779%) | 10-13 uV | yes |
 | 3 | the refined fit with a drift polynomial of order 1 to 5 (offline, on the decks of attempt 2 and of the CI run) | on the one-visit deck 0.131-0.134% at tt; on the two-visit deck the drift terms and bit 0 are not separable | 8-10 uV | no |
+| 4 | the sweeps in Gray order, the second deck the complement of the first at each time; the input held through each deck's last transfer; k and m of the first fit kept; a known 0.1% step at half the codes read in the same fit (docs/notes/match-sweep-sign-order.md) | 0.0983 / 0.1058 / 0.0986 / 0.0984% (weights at tt 0.0967, 0.1941, 0.3882, 0.7774, 1.5546%); known step 0.1004 / 0.1005 / 0.0999 / 0.1001% | 0.6-1.4 uV (3.0-4.0 uV at ss_cold) | yes |
 
 Runs: attempt 1 and the tt figure of attempt 2 from `signoff sim signoff/rione.toml match --corner tt
 --samples 0`; the other corners of attempt 2 from the bench's command run by hand on the headers and
@@ -41,3 +42,34 @@ docs/notes/ci-time-split-sweep.md), in the clean-clone CI run of commit ee4970f:
 step_min 0.091 to 0.093%. This is a change of the measurement, not an attempt on the circuit: the
 largest step now reads within 0.0035% of the limit at every corner, the raw readings still scatter
 by about 0.03% about the model, and the row stays pending.
+
+Attempt 4. Scratch decks at tt showed that the odd path's scatter follows the order of the input
+signs, not the code: with the code held, the sweep's signs leave 18.5 uV rms, and about 22 uV a volt
+of it is the input applied during the odd path's transfer. In Gray order every fitted visit has the
+same signs about it, and the odd code visits fit to 0.8 uV rms at tt. Runs: tt from `signoff sim
+signoff/rione.toml match --corner tt --samples 0` (233 s of ngspice CPU, longest deck 112 s, against
+239 s and 113 s for the previous code's run on the same machine, which gave the CI figures
+exactly); ss_cold, ss_hot and ff_cold from the bench's sweep function alone on the CI run's headers
+and extracted netlists of those corners (the two sweep decks, 236-264 s of CPU, no search or model).
+
+| figure | before (tt / ss_cold / ss_hot / ff_cold) | attempt 4 (tt / ss_cold / ss_hot / ff_cold) |
+|---|---|---|
+| step_max_pct | 0.1016 / 0.1027 / 0.1015 / 0.1035 | 0.0983 / 0.1058 / 0.0986 / 0.0984 |
+| step_min_pct | 0.0930 / 0.0925 / 0.0934 / 0.0911 | 0.0967 / 0.0966 / 0.0969 / 0.0967 |
+| bank model residual (%) | 0.029 / 0.029 / 0.024 / 0.033 | 0.0009 / 0.0059 / 0.0012 / 0.0017 |
+| offset between the decks (%) | -0.013 / -0.015 / -0.011 / -0.010 | -0.002 / 0.000 / -0.003 / -0.003 |
+| known step (%), mean of the decks (each deck) | - | 0.1004 (0.0997, 0.1011) / 0.1005 (0.0983, 0.1026) / 0.0999 (0.0994, 0.1005) / 0.1001 (0.0993, 0.1010) |
+| span_lo_pct | -1.488 / -1.414 / -1.488 / -1.483 | -1.484 / -1.392 / -1.484 / -1.482 |
+| span_hi_pct | 1.546 / 1.633 / 1.545 / 1.551 | 1.527 / 1.651 / 1.530 / 1.527 |
+| centre_code | 15.20 / 14.39 / 15.20 / 15.15 | 15.28 / 14.18 / 15.27 / 15.27 |
+| code visits, odd / even (uV rms) | 10.9-15.1 / 1.3-1.8 at tt | 0.8 / 1.2-2.1 at tt; 3.0-4.0 / 9.4-13.3 at ss_cold |
+
+Better: at tt, ss_hot and ff_cold the largest step reads 0.0983-0.0986% and the smallest
+0.0967-0.0969%, inside the window of R21, and the weights are in the ratio 1:2:4:8:16 within 0.0005%
+a unit. Worse: the mean step reads 0.0971% in place of 0.0979% (the design's prediction for the
+extracted loop is 0.0970%), so the span shrinks: span_lo moves 0.004% away from -1.5% and span_hi
+keeps 0.027% of margin; trim_low stays missed. At ss_cold the largest step reads 0.1058% (bit 4
+against the rest), span_lo -1.392%: there both paths' settled visits wander slowly by 3-13 uV (the
+even path's more, R28's summing plates), which no order of codes removes. Each deck reads the known
+step 0.0003-0.0011% off at tt, ss_hot and ff_cold (0.0017-0.0026% at ss_cold), the first deck low
+and the second high at every corner; their mean, the sweep's reading, is within 0.0005%.

@@ -101,3 +101,6 @@ CPU for signoff/rione.toml, which 8 cores cannot finish in much under 2400 to 32
   pm1 83.05 against 76.91 deg (each breakpoint restarts the integration at first order, which
   damps the step response). The step two even phases earlier (164.75 ns): the common mode is not
   settled there (cm1 offset 36.1 against 8.35 mV, no phase margin fitted).
+
+The decks now run in Gray order, codes 0-15 and 24 and their complements at the same times, which
+keeps the cancellation of a drift (docs/notes/match-sweep-sign-order.md).

@@ -20,3 +20,6 @@ never changes) is not traced yet; trim_step stays pending (docs/attempts/trim-st
 
 Traced later: the odd path's remainder is the other path's concurrent sample, which this plan
 leaves out of the odd path's fit (match-concurrent-sample.md).
+
+Later scratch decks showed that this memory follows the order of the input signs, not the code:
+with the code held, the sweep's signs leave the same scatter (docs/notes/match-sweep-sign-order.md).
