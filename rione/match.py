@@ -41,9 +41,10 @@ def gray(index):
 # alternates from code to code and every fitted visit follows the same order of input signs or its
 # mirror (docs/notes/match-sweep-sign-order.md); the second deck visits the complements of the
 # first's codes at the same times, so that a slow drift after reset adds to each weight of one deck
-# what it takes from the other's; codes 7 and 24 are in both, which ties the two decks' readings
-# together and gives each deck both states of bit 4
-SWEEP_PARTS = ([gray(index) for index in range(17)], [gray(index) ^ (CODES - 1) for index in range(17)])
+# what it takes from the other's; codes 24-27 and 4-7 are in both, which ties the two decks'
+# readings together and gives each deck both states of bit 4 (with one code in common, the weight of
+# bit 4 rested on two single readings and moved the largest step by 0.003%)
+SWEEP_PARTS = ([gray(index) for index in range(20)], [gray(index) ^ (CODES - 1) for index in range(20)])
 
 # schedule of a visit, from the rising clk edge that starts its phase
 INPUT_CHANGE = 5e-9

@@ -650,11 +650,12 @@ def test_schedule_reads_the_sampling_plates_as_sampling_ends():
     assert values[("platep", k)] == 0.9012
 
 def test_sweep_parts_cover_every_code_in_gray_order():
-    print("two decks of 17 codes: all 32 codes, 7 and 24 in both, one bit changed a code, parity alternating, "
-          "the second deck the complement of the first at each time")
+    print("two decks of 20 codes: all 32 codes, 4-7 and 24-27 in both, one bit changed a code, parity "
+          "alternating, the second deck the complement of the first at each time")
     first, second = match.SWEEP_PARTS
+    assert len(first) == len(second) == 20
     assert sorted(set(first) | set(second)) == list(range(32))
-    assert set(first) & set(second) == {7, 24}
+    assert set(first) & set(second) == {4, 5, 6, 7, 24, 25, 26, 27}
     assert first[:6] == [0, 1, 3, 2, 6, 7]
     for part in (first, second):
         assert all(bin(a ^ b).count("1") == 1 for a, b in zip(part, part[1:]))
@@ -788,6 +789,11 @@ def test_schedule_holds_the_last_input_through_the_last_transfer_when_asked():
             assert float(positive.rstrip(")").split()[-1]) == pytest.approx(final, abs=1e-9)
 
 
+# the two decks of the tt sweep recorded in tests/cases, of 17 codes each (0-15 and 24 in Gray order,
+# and their complements)
+RECORDED_PARTS = ([match.gray(index) for index in range(17)], [match.gray(index) ^ 31 for index in range(17)])
+
+
 def sweep_case(part, drop=None):
     """The fits of one tt sweep deck of the extracted resonator, from its measures in tests/cases."""
     text = (CASES / f"match_sweep_tt_codes{part[0]}_{part[-1]}.log").read_text()
@@ -801,7 +807,7 @@ def test_tt_sweep_decks_read_the_known_step():
     print("the tt sweep decks (extracted resonator): known step 0.1% within 0.001% as the bench reads it (mean of "
           "the two decks), each deck within 0.0015%; odd code visits under 1 uV rms; bank model within 0.002%")
     readings, parts = [], []
-    for part in match.SWEEP_PARTS:
+    for part in RECORDED_PARTS:
         even, _, fits = sweep_case(part)
         print(f"deck {part[0]}-{part[-1]}: known {fits['odd']['known_pct']:.5f}%, "
               f"odd code visits {fits['odd']['rms'] * 1e6:.2f} uV rms")
@@ -820,4 +826,4 @@ def test_tt_sweep_decks_read_the_known_step():
 def test_tt_sweep_deck_with_a_missing_state_fails():
     print("the same deck without the state of one code visit gives no figure")
     with pytest.raises(match.MatchError):
-        sweep_case(match.SWEEP_PARTS[0], drop="statep_60 ")
+        sweep_case(RECORDED_PARTS[0], drop="statep_60 ")
