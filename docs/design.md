@@ -157,29 +157,27 @@ The measured span, step and centre of the modulator's first resonator at each co
 bench's (README table, extracted). The margin left for the centre is a few thousandths of a percent,
 so any systematic even/odd offset shows directly in trim_low or trim_high.
 
-Joint condition after extraction (R21). The bench's sweeps read the other path's concurrent sample
-as the even path's gain (docs/notes/match-concurrent-sample.md): -0.18 to -0.27 code of centre,
-+0.8 to +0.9% of mean step and the odd path's 10-17 uV of scatter. Fitted out (one more column, on
-the same decks), the loop's mean step is the predicted one and the centre lies within 0.05 code of
-the replica. Nominal
-circuit, 32-code sweeps in two decks, extracted; tt from `signoff sim signoff/rione.toml match
---corner tt --samples 0`, ss_hot and ff_cold from the bench's two sweep decks alone at the corner's
-supply and temperature. Figures in brackets are from before the half unit's fix
-(docs/notes/trimbank-half-unit-middle-node.md), refitted from earlier whole-bench runs whose
-figures equal those of the pending list:
+Joint condition after extraction (R21). Both span rows hold when 15.5 x step - 1.5% exceeds the
+centre's offset from 15.5 codes, |centre - 15.5| x step. The match bench reads both on the nominal
+circuit from its 32-code sweeps (Gray order, two decks of 20 codes, docs/notes/match-sweep-sign-order.md),
+extracted first resonator, `signoff sim signoff/rione.toml match --corner C --samples 0`:
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| bench as it fits: centre, span_lo, span_hi (code, %) | 15.29, -1.4961, +1.5371 | 15.29, -1.4948, +1.5364 | 15.24, -1.4916, +1.5420 |
-| concurrent sample fitted out: centre (code) | 15.52 (15.43 before) | 15.47 (15.38) | 15.51 (15.42) |
-| mean step (%) | 0.09696 | 0.09704 | 0.09694 |
-| span_lo, span_hi (%) | -1.5047, +1.5011 | -1.5009, +1.5072 | -1.5038, +1.5014 |
-| 15.5 x step - 1.5 - abs(centre offset) (%) | +0.0011 (-0.0032) | +0.0009 (-0.0063) | +0.0014 (-0.0049) |
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| mean step (%) | 0.09704 | 0.09701 | 0.09708 | 0.09702 |
+| 15.5 x step - 1.5 (%) | +0.0041 | +0.0037 | +0.0048 | +0.0038 |
+| centre (code) | 15.39 | 15.39 | 15.36 | 15.38 |
+| abs(centre - 15.5) x step (%) | 0.0107 | 0.0109 | 0.0134 | 0.0113 |
+| joint margin (%) | -0.0065 | -0.0072 | -0.0086 | -0.0075 |
 
-So the joint condition holds at tt, ss_hot and ff_cold by about 0.001% once the bench fits the
-concurrent sample, and the largest step reads 0.0978-0.0979%; as the bench fits now, trim_low reads
--1.492 to -1.496% and trim_step 0.101-0.103%. ss_cold, where the bottom-plate switches leave a sampling
-error (R28), was not run: its landed sweep, refitted the same way, centres at 14.58.
+So the condition misses by 0.007-0.009% at every corner, which is trim_low (span_lo -1.491 to
+-1.494%) while trim_high keeps 0.015-0.018%. The window that the step leaves for the centre is
++-0.04 code. The centre's reading is not that good: the bench's former sweeps, refitted with a
+column for the other path's concurrent sample (docs/notes/match-concurrent-sample.md), or run on a
+netlist without the five coupling capacitors, put the same circuit's centre 0.14 code higher than
+the Gray-order sweeps do. The replica is therefore left where the drawn bank alone puts it, 15.46-15.49
+units (docs/notes/trimbank-half-unit-middle-node.md), and trim_low stays pending
+(docs/attempts/trim-span-extracted.md).
 
 ## Behavioural model
 

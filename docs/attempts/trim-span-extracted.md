@@ -48,3 +48,26 @@ replica now reads 15.566 units; the half pair's outer plate is not of the unit's
 match at tt before (326 s of ngspice CPU) and after (263 s); the bench's two sweep decks alone at
 ss_hot (230 s) and ff_cold (252 s) after; ss_cold not run (R28). trim_low stays pending until the
 bench fits the concurrent sample; then every margin is about 0.001%.
+
+Attempt 4 with the other changes of the same landing (the sweeps in Gray order with 20 codes a deck,
+docs/attempts/trim-step-extracted.md, and the summing plates' transmission gates of R28), whole match
+bench on the nominal circuit, `signoff sim signoff/rione.toml match --corner C --samples 0`:
+
+| figure (tt / ss_cold / ss_hot / ff_cold) | attempt 4, whole bench |
+|---|---|
+| span_lo_pct | -1.4935 / -1.4928 / -1.4914 / -1.4925 |
+| span_hi_pct | 1.5148 / 1.5146 / 1.5182 / 1.5151 |
+| centre_code | 15.39 / 15.39 / 15.36 / 15.38 |
+| mean step (%) | 0.0970 / 0.0970 / 0.0971 / 0.0970 |
+
+What is left, and why it stays out of reach with this bank: with the bank's largest step held under
+0.1% of 30 kit-model units (bank_step, met at 0.09994% at ff_cold), the loop steps 0.0970% on
+average, so 15.5 steps reach 1.504%: both span rows hold only while the centre sits within 15.46 to
+15.54, a window of +-0.04 code (+-0.004%). The bench reads the centre at 15.36-15.39. Two readings
+of the same circuit disagree by more than that window: the Gray-order sweeps (the bench) and a refit
+of the former sweeps with a column for the other path's concurrent sample, or the same netlist
+without the five coupling capacitors, put the old bank's centre at 15.28 and 15.43 respectively. No
+re-centring of the replica is taken on a reading whose own uncertainty is three times the window;
+trim_low stays pending with its best figure, -1.4961% (tt, the former sweeps with the wider half
+plate) and -1.4935% as the bench reads now. A wider window needs a larger in-loop step, which the
+bank's locked step row does not allow.

@@ -73,3 +73,23 @@ against the rest), span_lo -1.392%: there both paths' settled visits wander slow
 even path's more, R28's summing plates), which no order of codes removes. Each deck reads the known
 step 0.0003-0.0011% off at tt, ss_hot and ff_cold (0.0017-0.0026% at ss_cold), the first deck low
 and the second high at every corner; their mean, the sweep's reading, is within 0.0005%.
+
+Attempt 4 with the other changes of the same landing (the summing plates' transmission gates of R28,
+the trim bank's wider half plate, docs/attempts/trim-span-extracted.md), whole match bench on the
+nominal circuit, `signoff sim signoff/rione.toml match --corner C --samples 0`: with one code in
+common between the decks (7 and 24), the largest step read 0.0990 / 0.1001 / - / 0.1014% (tt /
+ss_cold / - / ff_cold; the 15-to-16 carry, bit 4 against the rest), since bit 4's weight rested on two
+single readings. Each deck now also takes the three next Gray codes of the other half (24-27 in the
+first, 4-7 in the second): 20 codes a deck, 278-363 s of ngspice CPU a run in place of 250-317 s.
+
+| figure (tt / ss_cold / ss_hot / ff_cold) | attempt 4, whole bench |
+|---|---|
+| step_max_pct | 0.0986 / 0.0982 / 0.0975 / 0.0994 |
+| step_min_pct | 0.0967 / 0.0965 / 0.0970 / 0.0957 |
+| known step (%) | 0.1006 / 0.1000 / 0.1001 / 0.1006 |
+| bank model residual (%) | 0.0021 / 0.0017 / 0.0009 / 0.0037 |
+
+trim_step and trim_monotonic are met at the four corners. The known step reads 0.1000-0.1006%; a
+step of the odd path's input by 0.1% moves G_odd/G_even by 0.1% x G_odd/G_even, so each deck's
+reading is 0.1% x (1 + its mean mismatch), about 0.0993% for the first deck and 0.1008% for the
+second, which is the spread between the decks that the first runs of this attempt showed.

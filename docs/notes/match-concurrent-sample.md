@@ -28,7 +28,11 @@ even one, and -0.0057% without the five capacitors. The refit takes e on the odd
 the differential input, both decks) and holds it on the even path, where this plan makes it
 collinear with the gain; the two paths' couplings are equal within 1% in the extraction.
 
-Fix, not applied here (rione/match.py is being changed for the step reading): fit the concurrent
-sample, that is the input measured at the end of the visit's own phase, as one more column; or
-give the odd visit of an item an input independent of the even visit's, so that each path's
-column is separable. The trim rows read from the bench keep the offset until then.
+What the bench does now: its sweeps run in Gray order (match-sweep-sign-order.md), so that the
+visit after each fitted odd visit samples the same input as the fitted one; each path's concurrent
+sample is then its own input, and both paths take the term into their gains alike, as the modulator
+does. The odd visits' scatter is gone (0.6-1.4 uV rms), but the Gray-order sweeps centre the old bank
+at 15.28 where the refit above puts it at 15.43: 0.14 code between two readings of one circuit, not
+explained yet, against the +-0.04 code that the span rows leave (docs/design.md, R21). A plan whose
+two visits of an item take independent inputs, so that the term is a column of its own on both
+paths, was not built.
