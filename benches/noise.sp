@@ -151,6 +151,7 @@ xbias2 inp2 inn2 outp2 outn2 xota2.cmfb vss bench_bias
 .nodeset v(inp1)=0.9 v(inn1)=0.9 v(outp1)=0.9 v(outn1)=0.9 v(xota1.cmfb)=0.757 v(xota1.tail)=0.28
 .nodeset v(xota1.foldp)={vdd-0.28} v(xota1.foldn)={vdd-0.28} v(xota1.sinkp)=0.24 v(xota1.sinkn)=0.24
 .nodeset v(xota1.vbn)=0.76 v(xota1.vbp)={vdd-1.075} v(xota1.vbcp)={vdd-1.39} v(xota1.vbcn)=1.01 v(xota1.vbcm)=0.76
+.nodeset v(xota1.replica_fold)={vdd-0.28} v(xota1.replica_tail)=0.28 v(xota1.replica_sink)=0.24
 .nodeset v(inp2)=0.9 v(inn2)=0.9 v(outp2)=0.9 v(outn2)=0.9 v(xota2.cmfb)=0.757 v(xota2.tail)=0.28
 .nodeset v(xota2.foldp)={vdd-0.28} v(xota2.foldn)={vdd-0.28} v(xota2.sinkp)=0.24 v(xota2.sinkn)=0.24
 .nodeset v(xota2.vbn)=0.76 v(xota2.vbp)={vdd-1.075} v(xota2.vbcp)={vdd-1.39} v(xota2.vbcn)=1.01 v(xota2.vbcm)=0.76

@@ -78,6 +78,8 @@ cw_outn outn 0 20f
 .ic v(inp)=0.9 v(inn)=0.9 v(outp)=0.9 v(outn)=0.9
 .ic v(xota.cmfb)=0.757 v(xota.foldp)={vdd-0.28} v(xota.foldn)={vdd-0.28} v(xota.tail)=0.3 v(xota.sinkp)=0.24 v(xota.sinkn)=0.24
 .ic v(xota.vbn)=0.76 v(xota.vbp)={vdd-1.075} v(xota.vbcp)={vdd-1.39} v(xota.vbcn)=1.01
+* An initial value on xota.replica_fold stalls the first step of the extracted OTA1 at some corners.
+.ic v(xota.vbcm)=0.76 v(xota.replica_tail)=0.3 v(xota.replica_sink)=0.24
 .ic v(xota.p1b)={vdd} v(xota.p2b)={vdd}
 .ic v(xota.biasap)=0.757 v(xota.biasan)=0.757 v(xota.biasbp)=0.757 v(xota.biasbn)=0.757
 .ic v(xota.outap)=0.9 v(xota.outan)=0.9 v(xota.outbp)=0.9 v(xota.outbn)=0.9

@@ -145,6 +145,8 @@ cw_outn2 outn2 0 20f
 .ic v(ibias1)={vdd-1.26} v(ibias2)={vdd-1.26}
 .ic v(xota1.cmfb)=0.757 v(xota1.foldp)={vdd-0.28} v(xota1.foldn)={vdd-0.28} v(xota1.tail)=0.3 v(xota1.sinkp)=0.24 v(xota1.sinkn)=0.24
 .ic v(xota1.vbn)=0.76 v(xota1.vbp)={vdd-1.075} v(xota1.vbcp)={vdd-1.39} v(xota1.vbcn)=1.01
+* An initial value on xota1.replica_fold stalls the first step of the extracted OTA1 at some corners.
+.ic v(xota1.vbcm)=0.76 v(xota1.replica_tail)=0.3 v(xota1.replica_sink)=0.24
 .ic v(xota2.cmfb)=0.757 v(xota2.foldp)={vdd-0.28} v(xota2.foldn)={vdd-0.28} v(xota2.tail)=0.3 v(xota2.sinkp)=0.24 v(xota2.sinkn)=0.24
 .ic v(xota2.vbn)=0.76 v(xota2.vbp)={vdd-1.075} v(xota2.vbcp)={vdd-1.39} v(xota2.vbcn)=1.01
 .ic v(xota1.p1b)={vdd} v(xota1.p2b)={vdd} v(xota2.p1b)={vdd} v(xota2.p2b)={vdd}

@@ -49,23 +49,27 @@ TAIL = ("vbn vss " + "tail vss " * 10 + "vbcp", " ".join(["vbn"] * 22))
 
 ROWS = [
     ("n", [TAP, seg(*PAIR, 5, 0.5, lvt=True, dummies=True), TAP,
-           seg("p1b vss p2b", "p1 p2", 0.5, 0.15), seg("vbcn vss", "vbcn", 0.5, 1), TAP]),
-    ("n", [TAP, seg(*TAIL, 2, 0.5, dummies=True), TAP, seg("vbp vss vbcm", "vbn vbcm", 2, 0.5), TAP,
+           seg("replica_fold replica_tail", "vcm", 4, 0.5, lvt=True), seg("p1b vss p2b", "p1 p2", 0.5, 0.15),
+           seg("vbcn vss", "vbcn", 0.5, 1), TAP]),
+    ("n", [TAP, seg(*TAIL, 2, 0.5, dummies=True), TAP, seg("vbp vss replica_tail", "vbn vbn", 2, 0.5),
+           seg("replica_sink vss", "vbcm", 2, 0.5), TAP,
            seg(*SINKS, 2, 0.5, dummies=True), TAP]),
     ("n", [TAP, seg("vcm outap outp outbp vcm", "p1 p2 p1 p2", 1, 0.15, lvt=True),
            seg("vbcm biasap cmfb biasbp vbcm", "p1 p2 p1 p2", 1, 0.15, lvt=True), TAP,
            seg("outp sinkp", "vbcn", 20, 0.3), TAP, seg("sinkn outn", "vbcn", 20, 0.3), TAP,
+           seg("vbcm replica_sink", "vbcn", 2, 0.3),
            seg("vbcm biasbn cmfb biasan vbcm", "p2 p1 p2 p1", 1, 0.15, lvt=True),
            seg("vcm outbn outn outan vcm", "p2 p1 p2 p1", 1, 0.15, lvt=True), TAP]),
     # ibias's track runs last, beside vdd only: a few fF to vbn stalls the bench's start at ss_hot
     ("p", [TAP, seg("outap outp outbp", "p2b p1b", 1, 0.35, lvt=True),
            seg("outbn outn outan", "p1b p2b", 1, 0.35, lvt=True), seg("p1b vdd p2b", "p1 p2", 1, 0.15), TAP,
            seg("ibias vdd vbn", "ibias ibias", 4, 1, dummies=True),
-           seg("vbcm vdd vbcn", "ibias ibias", 4, 1, dummies=True), TAP,
-           seg("vdd vbp vdd", "vbp vbp", 4, 0.5), seg("vbcp vdd", "vbcp", 1.5, 1), TAP], ["vdd", "ibias"]),
+           seg("vbcn vdd", "ibias", 4, 1, dummies=True), TAP,
+           seg("vdd replica_fold vdd vbp vdd replica_fold vdd", " ".join(["vbp"] * 6), 4, 0.5),
+           seg("vbcp vdd", "vbcp", 1.5, 1), TAP], ["vdd", "ibias"]),
     ("p", [TAP] + [seg(" ".join([fold, out] * 3 + [fold]), " ".join(["vbcp"] * 6), 5, 0.35, dummies=True)
                    for fold, out in (("foldp", "outp"), ("foldn", "outn"), ("foldn", "outn"), ("foldp", "outp"))]
-     + [TAP]),
+     + [TAP, seg("replica_fold vbcm replica_fold", "vbcp vbcp", 3, 0.35), TAP]),
 ] + [
     ("p", [TAP, seg(*left, 4, 0.5, dummies=True), TAP, seg(*right, 4, 0.5, dummies=True), TAP])
     for left, right in SOURCES
@@ -73,16 +77,16 @@ ROWS = [
 
 # MIM rows from the bottom: top plate net, bottom plate net, side
 MIMS = [
-    [("outap", "biasap", 4.47), ("outbp", "biasbp", 4.47), ("outp", "cmfb", 6.32),
-     ("outn", "cmfb", 6.32), ("outbn", "biasbn", 4.47), ("outan", "biasan", 4.47)],
+    [("outap", "biasap", 5.48), ("outbp", "biasbp", 5.48), ("outp", "cmfb", 7.75),
+     ("outn", "cmfb", 7.75), ("outbn", "biasbn", 5.48), ("outan", "biasan", 5.48)],
     [("vbcm", "vss", 15.8), ("vbn", "vss", 15.8)],
 ]
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "p1", "p2", "vdd", "vss"]
 # trunks from the left: bias beside vdd, clocks nearest the rows
-TRUNKS = ["vdd", "ibias", "vbp", "vbcp", "vbn", "vbcn", "vbcm", "vss", "tail", "inp", "inn", "foldp", "foldn",
-          "sinkp", "sinkn", "cmfb", "outp", "outn", "outap", "outan", "outbp", "outbn", "biasap", "biasan",
-          "biasbp", "biasbn", "vcm", "p1", "p1b", "p2", "p2b"]
+TRUNKS = ["vdd", "ibias", "vbp", "vbcp", "vbn", "vbcn", "vbcm", "replica_fold", "replica_tail", "replica_sink",
+          "vss", "tail", "inp", "inn", "foldp", "foldn", "sinkp", "sinkn", "cmfb", "outp", "outn", "outap", "outan",
+          "outbp", "outbn", "biasap", "biasan", "biasbp", "biasbn", "vcm", "p1", "p1b", "p2", "p2b"]
 
 
 def row(cell, kind, items, x0, base, tracks, last=()):

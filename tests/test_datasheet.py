@@ -351,11 +351,11 @@ def test_garbled_model_json_fails(tmp_path):
 
 
 def test_project_rows_stand_beside_the_locked_ones(tmp_path, monkeypatch):
-    print("signoff/rione.toml's own rows (skew_image, match_after_met_corners) are read and marked the "
+    print("signoff/rione.toml's own rows (skew_image, quant_levels) are read and marked the "
           "project's, the locked rows (sndr) are not; a configuration that is not TOML fails")
     _, rows = datasheet.read_limits("rione")
     by_name = {row["name"]: row for row in rows}
-    assert by_name["skew_image"]["project"] and by_name["match_after_met_corners"]["project"]
+    assert by_name["skew_image"]["project"] and by_name["quant_levels"]["project"]
     assert not by_name["sndr"].get("project")
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "rione.limits.toml").write_text((datasheet.ROOT / "signoff" / "rione.limits.toml").read_text())

@@ -132,7 +132,7 @@ modulator simulates their extracted netlists.
 
 | cell | matching | extracted row |
 |---|---|---|
-| ota1 | input pair common-centroid (ABBA twice) with dummies; tail and sinks interdigitated; cascodes in ABBA segments; CMFB switches and capacitors mirrored about the outputs | settle_extracted |
+| ota1 | input pair common-centroid (ABBA twice) with dummies; tail and sinks interdigitated; cascodes in ABBA segments; CMFB switches and capacitors mirrored about the outputs; the CMFB reference's branch in the same finger geometry as the devices it copies | settle_extracted |
 | res1_caps | Cs_in and Cs_dac units of all four path sides interleaved in one common-centroid array with a ring of dummies; Ci1 and Cg the same way; one via3 at a corner of each trim unit, so a drawn unit carries 1.0-1.5% over the kit's model | caps_centre (the array's even/odd ratio, project row) and caps_ratio (printed) |
 | trimbank | units, bridge, idle unit and the half pair's inner unit of one 1.7 um geometry, the half pair's outer plate 2.5 um wide; drawn once and used on both paths | bank_step |
 

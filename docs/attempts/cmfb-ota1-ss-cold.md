@@ -1,17 +1,19 @@
 # cmfb_ota1 at ss_cold: attempts
 
 The row asks for a worst output common-mode error of at most 25 mV between 1.5 and 2.0 us after
-power-up, from both rails, at every corner. OTA1 meets it at tt, ss_hot and ff_cold and misses it at
-ss_cold. Each attempt below was run with `signoff sim signoff/rione.toml startup --corner ss_cold
---samples 0 --out FOLDER` on the whole modulator (schematic).
+power-up, from both rails, at every corner. OTA1 met it at tt, ss_hot and ff_cold and missed it at
+ss_cold until attempt 4. Each attempt below was run with `signoff sim signoff/rione.toml startup
+--corner ss_cold --samples 0 --out FOLDER` on the whole modulator (attempts 1 to 3 on OTA1's schematic,
+attempt 4 on its extraction).
 
 | attempt | change | cm1_err_mv at ss_cold | kept |
 |---|---|---|---|
 | 1 | CMFB reference on its own decoupled diode (vbcm, 0.5 pF), 0.5 pF on the tail gate, sensing and refresh capacitors doubled (docs/notes/cmfb-reference-on-the-tail-gate.md) | 29.22 | yes |
 | 2 | reference from a replica of one output branch at a tenth of the current (docs/notes/cmfb-reference-offset-at-ss-cold.md) | 25.5 in a scratch copy of the deck; the replica also started too slowly for the stab bench | no |
 | 3 | half-size dummy switches on both OTAs' summing nodes, against the charge that the transfer and Ci switches leave there in the non-overlap gaps | 30.4 | no |
+| 4 | reference from one output branch at a tenth of the current, on the extraction's single fingers (sink gate on its cascode's drain); sensing capacitors 80 to 120 fF and refresh capacitors 40 to 60 fF against the rise in the gaps (docs/notes/cmfb-replica-reference.md) | 16.08, extracted OTA1 (tt 17.70, ss_hot 14.72, ff_cold 20.57; the reference alone read 16.91 at ss_cold but 25.95 at ff_cold) | yes |
 
-What is left, from the notes: a static part of about -12 mV (the reference diode does not sit at the
-sinks' and folding sources' drain voltages at ss_cold) and a transient part of about 19 mV in and just
-after each gap, when the floating OTA inputs drop and the tail leaves saturation. The next attempt is a
-tail with more headroom at ss_cold together with the replica reference.
+Attempt 4 meets the row at every corner. What is left: the inputs still drop by about 90 mV in each gap
+(a change to the switch networks of res1 and res2), and the stab bench starts the replica from uic with
+vbp near vdd, so its common mode before the step is 18.8 mV off at ss_cold (8.3 mV with the diode),
+inside the bench's 25 mV check.

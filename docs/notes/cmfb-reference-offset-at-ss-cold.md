@@ -21,7 +21,8 @@ ff_cold, and the scratch deck at ss_cold read 25.5 mV instead of 32.2 mV, so the
 nearly fills the limit. The replica also starts slowly from uic: in the stab bench the output common
 mode was still 26 mV (tt) and 38 mV (ss_cold) off at 279 ns, so the bench rightly refused the AC margin.
 
-Not fixed yet. Next steps:
+Fixed later by a replica judged on the extraction, with larger sensing capacitors against the gaps:
+docs/notes/cmfb-replica-reference.md. The steps planned then:
 - Stop the inputs dropping in the gap: half-size dummy switches on the summing side of the transfer
   switches in res1 and res2 (a change to the switch networks), or more tail headroom at ss_cold.
 - Then the replica reference for the static part, with the stab and settle benches giving its nodes
