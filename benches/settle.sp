@@ -93,7 +93,9 @@ cw_outn outn 0 20f
 save v(outp) v(outn)
 
 * run from the initial state, keep the measured even phase
-tran 10p 312n 279n 10p uic
+* The first step from the initial state needs a 1 ps start: with 10 ps it did not converge at ff, 85 C,
+* 1.71 V on the extracted OTA1 with its replica reference.
+tran 1p 312n 279n 10p uic
 
 * waveform for the settling measurement
 echo "phase_start_ns = 281.8"

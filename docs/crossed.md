@@ -18,32 +18,32 @@ docs/crossed-figures.md, written by the same command.
 
 ## Results
 
+`make crossed` run again with the summing plates' transmission gates (the clock complements eab and
+oab), the replica CMFB reference of OTA1 and the stab and settle benches' 1 ps start (the settle
+bench at ff_hot_low_supply again after its start changed, the only run that failed the first time):
+
 | bench | figure | rule | worst of the six | where |
 |---|---|---|---|---|
 | bootsw | largest Vgs, Vgd, Vds | <= 2.08 V | 2.005 V (Vgs) | ff_cold_passives_high |
-| clkgen | non-overlap gaps | 0.5 to 1.5 ns | 0.749 to 1.110 ns | ff_hot_low_supply, ss_cold_high_supply |
-| clkgen | even/odd sampling skew | <= 10 ps | 0.1 ps | ss_cold_high_supply |
-| quant | hold margin of the path registers | > 0 | 173 ps | ff_cold_passives_high |
+| clkgen | non-overlap gaps | 0.5 to 1.5 ns | 0.795 to 1.163 ns | ff_hot_low_supply, ss_cold_high_supply |
+| clkgen | even/odd sampling skew | <= 10 ps | 0.1 ps | sf, fs, ss_cold_passives_low |
+| clkgen | lead of eab/oab over ea/oa | > 0 | 29.5 ps | ff_cold_passives_high |
+| quant | hold margin of the path registers | > 0 | 177 ps | ff_cold_passives_high |
 | quant | wrong levels over the sequence | 0 | 0 | every crossing |
-| stab | phase margin, OTA1 (extracted) | >= 60 deg | 64.2 deg | ss_cold_passives_low |
+| stab | phase margin, OTA1 (extracted) | >= 60 deg | 64.7 deg | ss_cold_passives_low |
 | stab | phase margin, OTA2 | >= 60 deg | 83.9 deg | ss_cold_passives_low |
-| settle | OTA1 to 0.2% (extracted) | <= 25 ns | 5.97 ns | fs |
+| stab | OTA1 common mode before the step | <= 25 mV | 20.4 mV | ss_cold_passives_low |
+| settle | OTA1 to 0.2% (extracted) | <= 25 ns | 6.78 ns | fs |
 
-One case failed: the stab bench at ff_hot_low_supply stops at its first time step ("Timestep too
-small" at 0.1 ps, on a pmos cascode finger of the extracted OTA1). The bench starts every node from
-its .ic or from 0 V with uic, and at this crossing the extracted OTA's start is not solved; the
-settle bench, which runs the same extracted OTA from its own start, settles in 5.4 ns there. It
-stays listed in signoff/pending (crossed:stab:ff_hot_low_supply) until the bench starts there.
+Every block met its rule at the six crossings.
 
-A scratch copy of that run's deck with the transient started from an operating point (the .ic
-values held during the operating point, no uic) starts at this crossing and reads pm1 76.55 deg and
-pm2 85.68 deg, with no stepping, singular matrix or time-step message in its log (ngspice by hand
-on the deck of `signoff sim sweeps/crossed.toml stab --corner ff_hot_low_supply`). The same change
-at tt reads pm1 76.87 against 76.91 deg, but leaves OTA2's output common mode 27.2 mV from vcm at the
-step (3.6 mV with uic), so the phase margin check withholds pm2 there: the operating-point start is
-not taken into the bench, and the crossing stays listed.
+The stab bench did not start at ff_hot_low_supply before: "Timestep too small" at 0.1 ps on a pmos
+cascode finger of the extracted OTA1, from its uic start. A start from an operating point was tried
+and not taken (it left OTA2's output common mode 27.2 mV from vcm at the step at tt). The bench now
+starts on a 1 ps step (`tran 1p ...`, the same initial state and uic, so the common-mode check of R7
+is kept) and the phase margin fit reads the record every 10 ps as before (rione/phase_margin.py,
+tests/test_phase_margin.py); at the four locked corners it reads the same margins as the 10 ps start
+(pm1 76.9, 68.0, 77.0, 76.1 deg with the former OTA1 reference). With OTA1's replica reference the
+settle bench stopped the same way at this crossing, and takes the same 1 ps start.
 
-The stab bench at ss_cold_high_supply and ff_hot_low_supply was run again after its saturation check
-moved to bias replicas (docs/notes/stab-extracted-ota1-probes.md); the figures above are from that
-second run. No crossing was added as a row: every block that ran met its rule, and the crossings stay
-outside CI's time.
+No crossing was added as a row: every block met its rule, and the crossings stay outside CI's time.
