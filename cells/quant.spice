@@ -4,11 +4,24 @@
 
 * threshold ladder
 * res_high_po rather than res_xhigh_po, which loses its temperature coefficient in ngspice.
-Xladder_top vrefp threshold_high vss sky130_fd_pr__res_high_po_0p35 l=15.12 $ 18 kohm with ends, 25 uA from 1 V
-Xladder_middle threshold_high threshold_low vss sky130_fd_pr__res_high_po_0p35 l=2.535 $ 4 kohm, 0.1 V step
-Xladder_bottom threshold_low vrefn vss sky130_fd_pr__res_high_po_0p35 l=15.12 $ 18 kohm, mirror of the top
-Xhigh_bypass threshold_high vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF against kickback
-Xlow_bypass threshold_low vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF against kickback
+Xladder_top_0 vrefp threshold_high vss sky130_fd_pr__res_high_po_0p35 l=15.12 $ four 18 kohm strips in parallel: 4.5 kohm, 100 uA from 1 V
+Xladder_top_1 vrefp threshold_high vss sky130_fd_pr__res_high_po_0p35 l=15.12
+Xladder_top_2 vrefp threshold_high vss sky130_fd_pr__res_high_po_0p35 l=15.12
+Xladder_top_3 vrefp threshold_high vss sky130_fd_pr__res_high_po_0p35 l=15.12
+Xladder_middle_0 threshold_high threshold_low vss sky130_fd_pr__res_high_po_0p35 l=2.535 $ four 4 kohm strips: 0.1 V step
+Xladder_middle_1 threshold_high threshold_low vss sky130_fd_pr__res_high_po_0p35 l=2.535
+Xladder_middle_2 threshold_high threshold_low vss sky130_fd_pr__res_high_po_0p35 l=2.535
+Xladder_middle_3 threshold_high threshold_low vss sky130_fd_pr__res_high_po_0p35 l=2.535
+Xladder_bottom_0 threshold_low vrefn vss sky130_fd_pr__res_high_po_0p35 l=15.12 $ mirror of the top
+Xladder_bottom_1 threshold_low vrefn vss sky130_fd_pr__res_high_po_0p35 l=15.12
+Xladder_bottom_2 threshold_low vrefn vss sky130_fd_pr__res_high_po_0p35 l=15.12
+Xladder_bottom_3 threshold_low vrefn vss sky130_fd_pr__res_high_po_0p35 l=15.12
+* Each strobe kicks both comparators' reference gates; with 100 fF a tap and a 10 kohm ladder the trips
+* sat 31 mV inside +-0.1 V (docs/notes/comparator-trip-inside-threshold.md). 1 pF takes a tenth of each
+* kick, and the ladder at a quarter of that resistance returns it with a 2.5 ns time constant and
+* holds the average of the kicks a quarter as far from the taps' levels.
+Xhigh_bypass threshold_high vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ about 1 pF against kickback
+Xlow_bypass threshold_low vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ about 1 pF against kickback
 
 * comparators at +th and -th
 Xplus inp inn threshold_high threshold_low stb above_plus below_plus vdd vss comparator

@@ -29,7 +29,23 @@ on the ideal loop alone, offsets of -31.5 and +31.5 mV lower the peak SNDR from 
 
 ## Fix
 
-Not made in this landing: a larger bypass of the taps (about 1 pF, so the kick falls about tenfold)
-or a ladder tap of each comparator's own would move the trips back towards +-100 mV, and every
-whole-modulator row would be run again with it. The model's SNDR rows take the offsets as they are,
-and the review table keeps the finding open (R35).
+The taps' bypasses from 100 fF to 1 pF (22.4 um squares) and the ladder at a quarter of its
+resistance (four strips in parallel for each of its three resistors, 100 uA from vrefp to vrefn).
+1 pF alone took a tenth of each kick but left the average of the kicks on the taps: the trips read
++79.8 and -101.3 mV at tt. With the ladder at a quarter of its resistance as well they read within
+0.66 mV of +-100 mV at every corner (`signoff sim signoff/rione.toml blocks --corner C --samples 0`):
+
+| corner | off_high (mV) | off_low (mV) |
+|---|---|---|
+| tt | -0.66 | +0.66 |
+| ss_cold | +0.52 | -0.52 |
+| ss_hot | -0.65 | +0.65 |
+| ff_cold | -0.66 | +0.66 |
+
+A trap on the way: the kit's resistor subcircuits take a mult parameter that ngspice ignores (one
+18 kohm strip with mult=4 still drew 55 uA from 1 V), so the ladder's strips are separate instances.
+
+Why it mattered: with the trips 31 mV inside, the ideal loop's second resonator swings wider (largest
+|x2| over 128-cycle windows at -6 dBFS, 8.25 MHz: median 0.42 V, largest 0.51 V over 1560 windows,
+against 0.35 and 0.40 V with the trips at +-100 mV), and the whole modulator at tt read swing_res2
+0.5115 V in one CI run after an unrelated change to OTA1.
