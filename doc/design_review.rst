@@ -66,7 +66,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - stab bench checks the operating point and the log and withholds the figure otherwise; on the
        extracted OTA1 the saturation check reads bias replicas of its signal-path devices
      - stab bench; tests/test_phase_margin.py
-     - the margin is withheld when the check fails; on the extracted OTA1 the replicas read 107.6 mV of margin at tt and pm1 76.9, 68.0, 77.0, 76.1 deg at tt, ss_cold, ss_hot, ff_cold (`signoff run signoff/rione.toml`, stab, extracted OTA1)
+     - the margin is withheld when the check fails; on the extracted OTA1 with its replica CMFB reference pm1 reads 78.4, 68.1, 77.3, 76.9 deg at tt, ss_cold, ss_hot, ff_cold (clean-clone CI run of commit f03aee8, stab, extracted OTA1); the bench now starts on a 1 ps step with the same initial state and uic, so the common-mode check is kept, and it starts at every crossed corner (docs/crossed.md)
    * - R8
      - The model trimmed on parameters of no real die
      - high
@@ -142,7 +142,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        longest benches' time steps and solver options checked against the runs they replaced, and
        the short configurations run beside the long one; no row, corner or sample dropped
      - make test prints each configuration's wall time and the CPU time
-     - inside the limit or at it as the machine's speed goes: three clean-clone .ci/run of the same decks took 2774 s (commit d42cbd3, 20515 s of CPU), 3673 s (commit ee4970f, 26949 s of CPU) and 3564 s (commit 36199ed, 26770 s of CPU; signoff/rione.toml 2744 s and 3638 s wall; README), against 5534 s before the first cuts; listed in signoff/pending (ci_time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search beside the 32-code sweep, whose two decks run side by side (docs/notes/ci-time-split-sweep.md), and the drawn cells, block benches and unit tests beside signoff/rione.toml (docs/notes/ci-time-step-and-bypass.md)
+     - inside the limit: the clean-clone CI run of commit f03aee8 took 1498 s (signoff/rione.toml 1498 s wall, 10474 s of user CPU), on a machine about 1.35 times as fast as that of the run of commit de711f0 (2218 s, 16460 s of CPU); at the slowest speed measured on this kind of machine the same work would take about 3300-3600 s, so it stays listed in signoff/pending (ci:time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search beside the 32-code sweep, whose two decks run side by side, and the drawn cells, block benches and unit tests beside signoff/rione.toml
    * - R19
      - Trim rows were measured at 27 C and 1.8 V at every corner
      - high
@@ -156,7 +156,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - see R18; the model takes its parameters from the match bench's own transfers and short decks
        (R24)
      - make test prints the CPU time
-     - open: with the model the clean-clone CI run of commit e3ddde7 took 18371 s of CPU (5.1 core-hours) and 2452 s on 8 cores; the model adds about 1100 s of CPU a run and no transfer deck (R24); on the slowest machine speed measured so far the same work would take about 7.5 core-hours and 3800 s (R29)
+     - open: the clean-clone CI run of commit f03aee8 took 11176 s of CPU (3.1 core-hours) and 1498 s on 8 cores, on a fast machine; at the slowest speed measured so far the same work would take about 7 core-hours and 3300-3600 s (R18)
    * - R21
      - Step window and centre tolerance conflict; the centre leaned on a -0.034% parasitic (the odd
        banks held their half unit)
@@ -164,7 +164,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - the odd banks' half unit is idle, so the paths match at code 15.5 by unit counts; joint
        budget per corner in docs/design.md
      - trim rows; caps_centre on the drawn array
-     - centre at code 15.15-15.20 (tt, ss_hot, ff_cold) and 14.39 (ss_cold), mean step 0.0978-0.0983%, on the nominal extracted first resonator (two-deck sweeps, clean-clone CI run of commit ee4970f), so trim_low misses (-1.414 to -1.488%); the cause of the offset is not found yet (docs/attempts/trim-span-extracted.md)
+     - the joint condition per corner after extraction is in docs/design.md: the loop's mean step is 0.0970% (15.5 steps reach 1.503-1.505%) and the centre reads 15.35-15.38 codes where both rows need 15.46-15.54, so the condition misses by 0.007-0.011% and trim_low stays pending with four attempts (clean-clone CI run of commit f03aee8, extracted, nominal)
    * - R22
      - Circuit faults planted in drawn cells move no row
      - medium
@@ -174,13 +174,13 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        skew_image); the logic fault in quant (tests/faults/quant_register_phase.patch, on
        quant_levels); the layout fault by LVS of the drawn array
      - [[fault]] entries of signoff/rione.toml and signoff/res1_caps.toml
-     - all four are caught (clean-clone CI run of commit e3ddde7): the ota2 fault by pm_ota2_at_tt (the stab bench withholds the margin at tt), the clkgen fault by skew_image (-51.7 dBc against -70 on a scratch run), the quant fault by quant_levels (16 wrong levels on a scratch run), the layout fault by LVS
+     - all four are caught (clean-clone CI run of commit f03aee8): the ota2 fault by pm_ota2_at_tt (the stab bench withholds the margin at tt), the clkgen fault by skew_image, the quant fault by quant_levels, the layout fault by LVS; the clkgen and quant patches were regenerated on the changed cells
    * - R23
      - Crossed corners kept as corners would run every locked row there
      - medium
      - crossings run once by make crossed (sweeps/crossed.toml), recorded in docs/crossed.md
      - docs/crossed.md
-     - six crossings run; one bench start failed (docs/crossed.md); no crossing kept as a row
+     - six crossings run again with this landing's circuits (make crossed, outside CI); every block meets its rule there, the stab and settle benches included (docs/crossed.md); no crossing kept as a row
    * - R24
      - A model bench that simulated the first resonator's transfers again on every die would add
        10000-18000 s of CPU to CI
@@ -189,7 +189,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        the model's rows take match figures; its short decks (rione/blocks.py) and the model itself
        are its own share of a run, printed as model_cpu_s
      - model rows on every die; make test's CPU
-     - built: on every die the match fit accepts, image_after reads at worst -69.8, -72.8 and -68.0 dBc and sndr 53.2, 54.4 and 53.1 dB at tt, ss_hot and ff_cold (model, clean-clone CI run of commit e3ddde7); the model's share of a match run is 10.8-27.4 s of CPU (clean-clone CI run of commit de711f0; the run of e3ddde7 printed it without the short decks)
+     - built: image_after reads at worst -65.0, -67.0, -71.3 and -66.4 dBc and sndr 56.4, 57.4, 57.6 and 56.6 dB at tt, ss_cold, ss_hot and ff_cold over 8 seeds (model, clean-clone CI run of commit f03aee8); the model's share of a match run is 7.5-18.1 s of CPU
    * - R25
      - The locked stretch row caps_ratio was printed by no run
      - low
@@ -203,15 +203,13 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - resolve a step to better than 0.001% on the extracted resonator, shown by a known step
        through the same deck
      - trim_step
-     - open: trim_step pending with three attempts (docs/attempts/trim-step-extracted.md); the fourth
-       attempt waits until every part of the specification is built
+     - done: the sweeps run in Gray order in two decks of 20 codes that share 8 codes, and a known 0.1% step on the odd path's input is read in the same fit (docs/notes/match-sweep-sign-order.md, tests/test_match.py); the odd path's code visits scatter 2.3-6.4 uV rms in place of 10.9-15.1, the bank model fits within 0.004-0.012%, the known step reads 0.0992-0.1006%, and trim_step reads 0.0987, 0.0996, 0.0991 and 0.0981% (tt, ss_cold, ss_hot, ff_cold), met, with trim_monotonic 0.0959-0.0963% (clean-clone CI run of commit f03aee8, extracted, nominal); attempt 4 in docs/attempts/trim-step-extracted.md
    * - R27
      - The extracted loop centres at code 15.15-15.20 where the unit counts give 15.5
      - high
      - trace the +0.03% that the odd path carries and remove it, or re-centre the replica
      - trim_low
-     - open: trim_low pending with three attempts (docs/attempts/trim-span-extracted.md); the fourth
-       attempt waits until every part of the specification is built
+     - open: two terms found (docs/notes/trimbank-half-unit-middle-node.md, docs/notes/match-concurrent-sample.md): the replica's half unit read 0.39 unit on the drawn bank (its middle node's 4 fF), now 0.46-0.49 with a wider outer plate (bank alone 15.46-15.49 units, bank_step still met at 0.09994%); and the bench read the other path's concurrent sample as the even path's gain. With both, the loop centres at 15.35-15.38 (Gray-order sweeps) and trim_low reads -1.4922, -1.4898, -1.4894, -1.4933% (clean-clone CI run of commit f03aee8); a refit with the concurrent sample as its own column puts the centre 0.14 code higher, more than the +-0.04 code that the step leaves, so the replica is not moved further; pending with four attempts (docs/attempts/trim-span-extracted.md)
    * - R28
      - Bottom-plate sampling switches nearly off at ss_cold: a plate kicked to 1.35 V is still
        1.8-2.5 mV above vcm at the sampling instant
@@ -219,8 +217,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - a switch that conducts over the whole kick (transmission gate, or a gate above vdd within
        the 2.08 V rule); each plate's error printed by the match bench
      - match_after, drift_max_pct and the model rows at ss_cold; cmfb_ota1 at ss_cold
-     - open: every seeded ss_cold corner deck is still refused, so match_after, image_after and sndr
-       stand pending at ss_cold; the fourth attempt waits until every part is built
+     - done: the four summing-side plates held by transmission gates (pmos on the new complements eab and oab, opening 30-56 ps before the nmos, complement_lead_ps of the clkgen bench); every seeded ss_cold corner deck is accepted, the plates read 0.3-4.1 uV off vcm as each sampling ends (plate_even_uv, plate_odd_uv) on every die, and match_after reads at worst 0.055, 0.059, 0.053 and 0.043% at tt, ss_cold, ss_hot and ff_cold over 8 seeds, met (clean-clone CI run of commit f03aee8, extracted); drift_max_pct reads at most 0.043% on seeded dies at ss_cold and 0.042% at ss_hot, against the plan's 0.04% (printed, no row); cmfb_ota1 at ss_cold is met by the OTA1 reference of attempt 4 (15.4 mV; docs/attempts/cmfb-ota1-ss-cold.md)
    * - R29
      - CI passes 60 minutes on the slower machine once the model is added
      - high
@@ -249,7 +246,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        values: match_after_met_corners, image_after_met_corners, sndr_met_corners,
        cmfb_ota1_met_corners (signoff/rione.toml)
      - those rows in CI
-     - done: the four rows are met (clean-clone CI run of commit e3ddde7): mismatch at worst 0.044%, image -68.0 dBc, SNDR 53.1 dB, OTA1 common mode 23.1 mV
+     - done and withdrawn: the four locked rows that missed at one corner are met at every corner, so the project rows that gated their other corners are removed from signoff/rione.toml
    * - R33
      - The model's code was not measured at the corner
      - high
@@ -269,7 +266,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - The quantizer's comparators trip about 31 mV inside their +-100 mV thresholds (+68.5 and
        -68.5 mV at tt): each strobe kicks the shared threshold ladder, whose taps hold 100 fF
      - medium
-     - none in this landing: a tap bypass of about 1 pF, or a tap of each comparator's own, would
-       restore the thresholds; the model carries the measured offsets, so its SNDR rows include them
+     - the ladder at a quarter of its resistance (four strips in parallel for each resistor) and 1 pF
+       on each tap (cells/quant.spice); the model carries the measured offsets on every die
      - the model's comparator deck on every die (model_off_high_mv, model_off_low_mv)
-     - open: docs/notes/comparator-trip-inside-threshold.md
+     - done: the ladder at a quarter of its resistance and 1 pF on each tap put both trips within 0.7 mV of +-0.1 V at every corner (docs/notes/comparator-trip-inside-threshold.md); with the trips inside, one CI run (commit 833eaf7) read swing_res2 0.5115 V at tt; with them at +-0.1 V the swings read 0.317-0.349 V and the model's SNDR 56.4 dB at worst (clean-clone CI run of commit f03aee8)

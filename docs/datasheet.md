@@ -117,10 +117,8 @@ capture, and capture again.
 
 The match bench stands in for this procedure on the transistors: on each die (the nominal circuit and each seed) it measures G_odd/G_even - 1 at 27 C and 1.8 V, takes the code of least mismatch, and holds that code at the corner's own supply and temperature. match_after is the mismatch left with the code held; the figures table gives it at every corner. In this run:
 
-- match_after, worst of 8 seeds: 0.04366% at tt, 0.03615% at ss_hot, 0.04161% at ff_cold, and no value at ss_cold.
-- match_after, nominal circuit: 0.02128% at tt, 0.05852% at ss_cold, 0.021% at ss_hot, 0.0133% at ff_cold.
-- match_after_met_corners, worst of 8 seeds: 0.04366% at tt, 0.03615% at ss_hot, 0.04161% at ff_cold.
-- match_after_met_corners, nominal circuit: 0.02128% at tt, 0.021% at ss_hot, 0.0133% at ff_cold.
+- match_after, worst of 8 seeds: 0.05521% at tt, 0.05854% at ss_cold, 0.05306% at ss_hot, 0.0425% at ff_cold.
+- match_after, nominal circuit: 0.03737% at tt, 0.03653% at ss_cold, 0.03491% at ss_hot, 0.03706% at ff_cold.
 
 ![Trim transfer](plots/datasheet_trim.png)
 
@@ -128,10 +126,10 @@ Odd/even gain mismatch against the trim code at each corner, from `signoff run s
 
 | Corner | Code 0 (%) | Code 15 (%) | Code 16 (%) | Code 31 (%) | Largest step (%) | Smallest step (%) | Code chosen at 27 C, 1.8 V |
 |---|---|---|---|---|---|---|---|
-| tt | -1.488 | -0.02127 | 0.07916 | 1.546 | 0.1016 | 0.09297 | 15 |
-| ss_cold | -1.414 | 0.05852 | 0.1602 | 1.633 | 0.1027 | 0.09254 | 15 |
-| ss_hot | -1.488 | -0.02099 | 0.07887 | 1.545 | 0.1015 | 0.09345 | 15 |
-| ff_cold | -1.483 | -0.0133 | 0.08101 | 1.551 | 0.1035 | 0.09112 | 15 |
+| tt | -1.492 | -0.03737 | 0.06108 | 1.516 | 0.09873 | 0.09633 | 15 |
+| ss_cold | -1.49 | -0.03653 | 0.06306 | 1.516 | 0.09959 | 0.09589 | 15 |
+| ss_hot | -1.489 | -0.03491 | 0.06418 | 1.519 | 0.09909 | 0.09631 | 15 |
+| ff_cold | -1.493 | -0.03706 | 0.06046 | 1.517 | 0.09808 | 0.09597 | 15 |
 
 ### The model's image against trim code
 
@@ -146,43 +144,36 @@ Minimum and maximum are taken over the corners at which a row is stated, with th
 
 | Row | What it is | Limit | Min | Typical (tt) | Max | Unit | From | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| trim_low | Odd path gain at trim code 0 against the even path, nominal circuit (transistors) | at most -1.5 | -1.488 (tt) | -1.488 | -1.414 (ss_cold) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | missed, pending |
-| trim_high | Odd path gain at trim code 31 against the even path, nominal circuit (transistors) | at least 1.5 | 1.545 (ss_hot) | 1.546 | 1.633 (ss_cold) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| trim_step | Largest step of the odd path gain between adjacent trim codes (transistors) | at most 0.1 | 0.1015 (ss_hot) | 0.1016 | 0.1035 (ff_cold) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | missed, pending |
-| trim_monotonic | Smallest step of the odd path gain between adjacent trim codes: the bank is monotonic (transistors) | at least 0 | 0.09112 (ff_cold) | 0.09297 | 0.09345 (ss_hot) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| agree | Model against transistors: demodulated tone amplitude of the 128-sample record (model and transistors) | at most 1 | 0.1926 (tt) | 0.1926 | 0.1926 (tt) | dB | model against the transistors | met |
-| notch | Noise shaping at typical: tone-free noise 3-6 MHz from fs/4 over the noise within 1 MHz of it, 128-cycle record (transistors) | at least 10 | 27.33 (tt) | 27.33 | 27.33 (tt) | dB | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| tone | Demodulated in-band tone of a -6 dBFS input, 128 cycles, within 1 dB of its input (transistors) | -7 to -5 | -6.248 (ss_cold) | -5.89 | -5.89 (tt) | dBFS | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| swing_res1 | First resonator output, largest differential magnitude at the phase ends over 128 cycles (transistors) | at most 0.5 | 0.3999 (ss_cold) | 0.4182 | 0.4182 (tt) | V | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| swing_res2 | Second resonator output, largest differential magnitude at the phase ends over 128 cycles (transistors) | at most 0.5 | 0.3955 (ss_cold) | 0.421 | 0.4497 (ff_cold) | V | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| power | Power from the supply and the references over the 128 cycles (transistors) | at most 9 | 1.65 (tt) | 1.65 | 1.65 (tt) | mW | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| cmfb_ota1 | Clean CMFB start-up of the first OTA: worst output common-mode error 1.5 to 2.0 us after power-up, from both rails (transistors) | at most 25 | 18.8 (ss_hot) | 21.26 | 27.52 (ss_cold) | mV | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | missed, pending |
-| cmfb_ota2 | Clean CMFB start-up of the second OTA: worst output common-mode error 1.5 to 2.0 us after power-up, from both rails (transistors) | at most 25 | 13.71 (tt) | 13.71 | 21.57 (ss_cold) | mV | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| match_after, worst of 8 seeds | Even/odd gain mismatch of the first resonator after trim, magnitude; code chosen at 27 C and 1.8 V on the same die and held (transistors) | at most 0.1, each of 8 seeds | 0.03615 (ss_hot; 3 of 4 corners) | 0.04366 | 0.04366 (tt; 3 of 4 corners) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | no value, pending |
-| match_after, nominal circuit | Even/odd gain mismatch of the first resonator after trim, magnitude; code chosen at 27 C and 1.8 V on the same die and held (transistors) | at most 0.1, judged on the seeds | 0.0133 (ff_cold) | 0.02128 | 0.05852 (ss_cold) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed, not judged |
-| match_before, worst of 8 seeds | Even/odd gain mismatch of the first resonator before trim, at the built-in offset code, magnitude (transistors; printed) | no limit (printed) | 0.2178 (tt; 3 of 4 corners) | 0.2178 | 0.2376 (ff_cold; 3 of 4 corners) |  | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | no value |
-| match_before, nominal circuit | Even/odd gain mismatch of the first resonator before trim, at the built-in offset code, magnitude (transistors; printed) | no limit (printed) | 0.07887 (ss_hot) | 0.07915 | 0.1602 (ss_cold) |  | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed, not judged |
-| image_after, worst of 8 seeds | Image of the tone about fs/4 after trim (model) | at most -58, each of 8 seeds | -72.81 (ss_hot; 3 of 4 corners) | -69.81 | -68.01 (ff_cold; 3 of 4 corners) | dBc | model | no value, pending |
-| image_after, nominal circuit | Image of the tone about fs/4 after trim (model) | at most -58, judged on the seeds | -69.65 (ss_hot) | -68.01 | -64.43 (ff_cold) | dBc | model | printed, not judged |
-| image_before, worst of 8 seeds | Image of the tone about fs/4 before trim, at the built-in offset code (model; printed) | no limit (printed) | -60.04 (ss_hot; 3 of 4 corners) | -59.45 | -58.57 (ff_cold; 3 of 4 corners) |  | model | no value |
-| image_before, nominal circuit | Image of the tone about fs/4 before trim, at the built-in offset code (model; printed) | no limit (printed) | -67.41 (ss_hot) | -65.72 | -61.98 (ss_cold) |  | model | printed, not judged |
-| sndr, worst of 8 seeds | Peak SNDR in 7.6-8.4 MHz after trim, 8192-sample Hann record, tone at 8.1875 MHz (model) | at least 52, each of 8 seeds | 53.07 (ff_cold; 3 of 4 corners) | 53.22 | 54.38 (ss_hot; 3 of 4 corners) | dB | model | no value, pending |
-| sndr, nominal circuit | Peak SNDR in 7.6-8.4 MHz after trim, 8192-sample Hann record, tone at 8.1875 MHz (model) | at least 52, judged on the seeds | 54.97 (ff_cold) | 55.88 | 56.52 (ss_hot) | dB | model | printed, not judged |
-| sndr_stretch, worst of 8 seeds | Peak SNDR, stretch (model) | at least 55, each of 8 seeds | 53.07 (ff_cold; 3 of 4 corners) | 53.22 | 54.38 (ss_hot; 3 of 4 corners) | dB | model | no value |
-| sndr_stretch, nominal circuit | Peak SNDR, stretch (model) | at least 55, judged on the seeds | 54.97 (ff_cold) | 55.88 | 56.52 (ss_hot) | dB | model | printed, not judged |
-| pm_ota1 | Phase margin of the first OTA at its feedback factor (transistors) | at least 60 | 68 (ss_cold) | 76.91 | 77 (ss_hot) | deg | extracted ota1; schematic ota2 | met |
-| pm_ota2 | Phase margin of the second OTA at its feedback factor (transistors) | at least 60 | 84.82 (ss_cold) | 85.65 | 86.37 (ss_hot) | deg | extracted ota1; schematic ota2 | met |
-| settle | First resonator's OTA settles to 0.2% at its feedback factor, largest step; extracted once drawn (transistors) | at most 25 | 4.492 (ff_cold) | 5.453 | 6.622 (ss_hot) | ns | extracted layout (ota1) | met |
-| match_after_met_corners, worst of 8 seeds | Even/odd gain mismatch of the first resonator after trim, at the corners where the locked row is met (transistors) | at most 0.1, each of 8 seeds | 0.03615 (ss_hot) | 0.04366 | 0.04366 (tt) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| match_after_met_corners, nominal circuit | Even/odd gain mismatch of the first resonator after trim, at the corners where the locked row is met (transistors) | at most 0.1, judged on the seeds | 0.0133 (ff_cold) | 0.02128 | 0.02128 (tt) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed, not judged |
-| image_after_met_corners, worst of 8 seeds | Image of the tone about fs/4 after trim, at the corners whose dies the match fit accepts (model) | at most -58, each of 8 seeds | -72.81 (ss_hot) | -69.81 | -68.01 (ff_cold) | dBc | model | met |
-| image_after_met_corners, nominal circuit | Image of the tone about fs/4 after trim, at the corners whose dies the match fit accepts (model) | at most -58, judged on the seeds | -69.65 (ss_hot) | -68.01 | -64.43 (ff_cold) | dBc | model | printed, not judged |
-| sndr_met_corners, worst of 8 seeds | Peak SNDR in 7.6-8.4 MHz after trim, at the corners whose dies the match fit accepts (model) | at least 52, each of 8 seeds | 53.07 (ff_cold) | 53.22 | 54.38 (ss_hot) | dB | model | met |
-| sndr_met_corners, nominal circuit | Peak SNDR in 7.6-8.4 MHz after trim, at the corners whose dies the match fit accepts (model) | at least 52, judged on the seeds | 54.97 (ff_cold) | 55.88 | 56.52 (ss_hot) | dB | model | printed, not judged |
-| cmfb_ota1_met_corners | Clean CMFB start-up of the first OTA at the corners where the locked row is met (transistors) | at most 25 | 18.8 (ss_hot) | 21.26 | 23.13 (ff_cold) | mV | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| skew_image | Image of a -6 dBFS tone at 8.1875 MHz in the ideal loop with the even/odd sampling skew of the phase generator alone (model, skew from transistors) | at most -70 | -90.84 (tt) | -90.84 | -90.84 (tt) | dBc | schematic | met |
+| trim_low | Odd path gain at trim code 0 against the even path, nominal circuit (transistors) | at most -1.5 | -1.493 (ff_cold) | -1.492 | -1.489 (ss_hot) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | missed, pending |
+| trim_high | Odd path gain at trim code 31 against the even path, nominal circuit (transistors) | at least 1.5 | 1.516 (tt) | 1.516 | 1.519 (ss_hot) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| trim_step | Largest step of the odd path gain between adjacent trim codes (transistors) | at most 0.1 | 0.09808 (ff_cold) | 0.09873 | 0.09959 (ss_cold) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| trim_monotonic | Smallest step of the odd path gain between adjacent trim codes: the bank is monotonic (transistors) | at least 0 | 0.09589 (ss_cold) | 0.09633 | 0.09633 (tt) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| agree | Model against transistors: demodulated tone amplitude of the 128-sample record (model and transistors) | at most 1 | 0.145 (tt) | 0.145 | 0.145 (tt) | dB | model against the transistors | met |
+| notch | Noise shaping at typical: tone-free noise 3-6 MHz from fs/4 over the noise within 1 MHz of it, 128-cycle record (transistors) | at least 10 | 24.68 (tt) | 24.68 | 24.68 (tt) | dB | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| tone | Demodulated in-band tone of a -6 dBFS input, 128 cycles, within 1 dB of its input (transistors) | -7 to -5 | -5.975 (ss_hot) | -5.843 | -5.843 (tt) | dBFS | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| swing_res1 | First resonator output, largest differential magnitude at the phase ends over 128 cycles (transistors) | at most 0.5 | 0.3222 (tt) | 0.3222 | 0.3794 (ss_cold) | V | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| swing_res2 | Second resonator output, largest differential magnitude at the phase ends over 128 cycles (transistors) | at most 0.5 | 0.317 (tt) | 0.317 | 0.3493 (ss_hot) | V | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| power | Power from the supply and the references over the 128 cycles (transistors) | at most 9 | 1.746 (tt) | 1.746 | 1.746 (tt) | mW | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| cmfb_ota1 | Clean CMFB start-up of the first OTA: worst output common-mode error 1.5 to 2.0 us after power-up, from both rails (transistors) | at most 25 | 14.06 (ss_hot) | 16.83 | 20.91 (ff_cold) | mV | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| cmfb_ota2 | Clean CMFB start-up of the second OTA: worst output common-mode error 1.5 to 2.0 us after power-up, from both rails (transistors) | at most 25 | 13.81 (tt) | 13.81 | 21.59 (ss_cold) | mV | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| match_after, worst of 8 seeds | Even/odd gain mismatch of the first resonator after trim, magnitude; code chosen at 27 C and 1.8 V on the same die and held (transistors) | at most 0.1, each of 8 seeds | 0.0425 (ff_cold) | 0.05521 | 0.05854 (ss_cold) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| match_after, nominal circuit | Even/odd gain mismatch of the first resonator after trim, magnitude; code chosen at 27 C and 1.8 V on the same die and held (transistors) | at most 0.1, judged on the seeds | 0.03491 (ss_hot) | 0.03737 | 0.03737 (tt) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed, not judged |
+| match_before, worst of 8 seeds | Even/odd gain mismatch of the first resonator before trim, at the built-in offset code, magnitude (transistors; printed) | no limit (printed) | 0.2123 (ss_hot) | 0.2257 | 0.2265 (ff_cold) |  | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed (stretch) |
+| match_before, nominal circuit | Even/odd gain mismatch of the first resonator before trim, at the built-in offset code, magnitude (transistors; printed) | no limit (printed) | 0.06046 (ff_cold) | 0.06107 | 0.06418 (ss_hot) |  | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed, not judged |
+| image_after, worst of 8 seeds | Image of the tone about fs/4 after trim (model) | at most -58, each of 8 seeds | -71.32 (ss_hot) | -64.98 | -64.98 (tt) | dBc | model | met |
+| image_after, nominal circuit | Image of the tone about fs/4 after trim (model) | at most -58, judged on the seeds | -74.49 (ff_cold) | -73.72 | -68.65 (ss_hot) | dBc | model | printed, not judged |
+| image_before, worst of 8 seeds | Image of the tone about fs/4 before trim, at the built-in offset code (model; printed) | no limit (printed) | -59.66 (ss_hot) | -58.79 | -58.64 (ff_cold) |  | model | printed (stretch) |
+| image_before, nominal circuit | Image of the tone about fs/4 before trim, at the built-in offset code (model; printed) | no limit (printed) | -70.56 (ff_cold) | -69.64 | -68.65 (ss_hot) |  | model | printed, not judged |
+| sndr, worst of 8 seeds | Peak SNDR in 7.6-8.4 MHz after trim, 8192-sample Hann record, tone at 8.1875 MHz (model) | at least 52, each of 8 seeds | 56.42 (tt) | 56.42 | 57.61 (ss_hot) | dB | model | met |
+| sndr, nominal circuit | Peak SNDR in 7.6-8.4 MHz after trim, 8192-sample Hann record, tone at 8.1875 MHz (model) | at least 52, judged on the seeds | 57.57 (ss_hot) | 58.19 | 58.64 (ff_cold) | dB | model | printed, not judged |
+| sndr_stretch, worst of 8 seeds | Peak SNDR, stretch (model) | at least 55, each of 8 seeds | 56.42 (tt) | 56.42 | 57.61 (ss_hot) | dB | model | printed (stretch) |
+| sndr_stretch, nominal circuit | Peak SNDR, stretch (model) | at least 55, judged on the seeds | 57.57 (ss_hot) | 58.19 | 58.64 (ff_cold) | dB | model | printed, not judged |
+| pm_ota1 | Phase margin of the first OTA at its feedback factor (transistors) | at least 60 | 68.14 (ss_cold) | 78.36 | 78.36 (tt) | deg | extracted ota1; schematic ota2 | met |
+| pm_ota2 | Phase margin of the second OTA at its feedback factor (transistors) | at least 60 | 84.81 (ss_cold) | 85.7 | 86.38 (ss_hot) | deg | extracted ota1; schematic ota2 | met |
+| settle | First resonator's OTA settles to 0.2% at its feedback factor, largest step; extracted once drawn (transistors) | at most 25 | 5.093 (ff_cold) | 6.201 | 7.904 (ss_hot) | ns | extracted layout (ota1) | met |
+| skew_image | Image of a -6 dBFS tone at 8.1875 MHz in the ideal loop with the even/odd sampling skew of the phase generator alone (model, skew from transistors) | at most -70 | -89.66 (tt) | -89.66 | -89.66 (tt) | dBc | schematic | met |
 | quant_levels | DAC levels of the quantizer's path registers and decode that differ from the decisions, over 20 phases (transistors) | at most 0 | 0 (tt) | 0 | 0 (tt) |  | schematic | met |
-| pm_ota2_at_tt | Phase margin of the second OTA at its feedback factor, at typical (transistors) | at least 60 | 85.65 (tt) | 85.65 | 85.65 (tt) | deg | extracted ota1; schematic ota2 | met |
+| pm_ota2_at_tt | Phase margin of the second OTA at its feedback factor, at typical (transistors) | at least 60 | 85.7 (tt) | 85.7 | 85.7 (tt) | deg | extracted ota1; schematic ota2 | met |
 
 ### At each corner
 
@@ -190,64 +181,44 @@ Each value names its run: `signoff run signoff/rione.toml` at the corner of its 
 
 | Row | Figure | tt | ss_cold | ss_hot | ff_cold | Unit | Run |
 |---|---|---|---|---|---|---|---|
-| trim_low | match.span_lo_pct | -1.488 | -1.414 | -1.488 | -1.483 | % | spec/match/CORNER |
-| trim_high | match.span_hi_pct | 1.546 | 1.633 | 1.545 | 1.551 | % | spec/match/CORNER |
-| trim_step | match.step_max_pct | 0.1016 | 0.1027 | 0.1015 | 0.1035 | % | spec/match/CORNER |
-| trim_monotonic | match.step_min_pct | 0.09297 | 0.09255 | 0.09345 | 0.09112 | % | spec/match/CORNER |
-| agree | agree.delta_db | 0.1926 | - | - | - | dB | spec/agree/CORNER |
-| notch | mod.notch_db | 27.33 | - | - | - | dB | spec/mod/CORNER |
-| tone | mod.tone_dbfs | -5.89 | -6.248 | -6.222 | -6.128 | dBFS | spec/mod/CORNER |
-| swing_res1 | mod.swing1_v | 0.4182 | 0.3999 | 0.4114 | 0.4094 | V | spec/mod/CORNER |
-| swing_res2 | mod.swing2_v | 0.421 | 0.3955 | 0.4395 | 0.4497 | V | spec/mod/CORNER |
-| power | mod.power_mw | 1.65 | - | - | - | mW | spec/mod/CORNER |
-| cmfb_ota1 | startup.cm1_err_mv | 21.26 | 27.52 | 18.8 | 23.13 | mV | spec/startup/CORNER |
-| cmfb_ota2 | startup.cm2_err_mv | 13.71 | 21.57 | 17.16 | 17.17 | mV | spec/startup/CORNER |
-| match_after, worst of 8 seeds | match.mis_after_pct | 0.04366 (worst of 8 as printed, not judged) | no value | 0.03615 (worst of 8 as printed, not judged) | 0.04161 (worst of 8 as printed, not judged) | % | spec/match/CORNER_sample_1..8 |
-| match_after, nominal circuit | match.mis_after_pct | 0.02128 | 0.05852 | 0.021 | 0.0133 | % | spec/match/CORNER |
-| match_before, worst of 8 seeds | match.mis_before_pct | 0.2178 (worst of 8 as printed, not judged) | no value | 0.218 (worst of 8 as printed, not judged) | 0.2376 (worst of 8 as printed, not judged) |  | spec/match/CORNER_sample_1..8 |
-| match_before, nominal circuit | match.mis_before_pct | 0.07915 | 0.1602 | 0.07887 | 0.08101 |  | spec/match/CORNER |
-| image_after, worst of 8 seeds | match.image_after_dbc | -69.81 (worst of 8 as printed, not judged) | no value | -72.81 (worst of 8 as printed, not judged) | -68.01 (worst of 8 as printed, not judged) | dBc | spec/match/CORNER_sample_1..8 |
-| image_after, nominal circuit | match.image_after_dbc | -68.01 | -66.52 | -69.65 | -64.43 | dBc | spec/match/CORNER |
-| image_before, worst of 8 seeds | match.image_before_dbc | -59.45 (worst of 8 as printed, not judged) | no value | -60.04 (worst of 8 as printed, not judged) | -58.57 (worst of 8 as printed, not judged) |  | spec/match/CORNER_sample_1..8 |
-| image_before, nominal circuit | match.image_before_dbc | -65.72 | -61.98 | -67.41 | -63.48 |  | spec/match/CORNER |
-| sndr, worst of 8 seeds | match.sndr_db | 53.22 (worst of 8 as printed, not judged) | no value | 54.38 (worst of 8 as printed, not judged) | 53.07 (worst of 8 as printed, not judged) | dB | spec/match/CORNER_sample_1..8 |
-| sndr, nominal circuit | match.sndr_db | 55.88 | 55.75 | 56.52 | 54.97 | dB | spec/match/CORNER |
-| sndr_stretch, worst of 8 seeds | match.sndr_db | 53.22 (worst of 8 as printed, not judged) | no value | 54.38 (worst of 8 as printed, not judged) | 53.07 (worst of 8 as printed, not judged) | dB | spec/match/CORNER_sample_1..8 |
-| sndr_stretch, nominal circuit | match.sndr_db | 55.88 | 55.75 | 56.52 | 54.97 | dB | spec/match/CORNER |
-| pm_ota1 | stab.pm1_deg | 76.91 | 68 | 77 | 76.08 | deg | spec/stab/CORNER |
-| pm_ota2 | stab.pm2_deg | 85.65 | 84.82 | 86.37 | 85.48 | deg | spec/stab/CORNER |
-| settle | settle.ts_ns | 5.453 | 5.205 | 6.622 | 4.492 | ns | spec/settle/CORNER |
-| match_after_met_corners, worst of 8 seeds | match.mis_after_pct | 0.04366 (worst of 8) | - | 0.03615 (worst of 8) | 0.04161 (worst of 8) | % | spec/match/CORNER_sample_1..8 |
-| match_after_met_corners, nominal circuit | match.mis_after_pct | 0.02128 | - | 0.021 | 0.0133 | % | spec/match/CORNER |
-| image_after_met_corners, worst of 8 seeds | match.image_after_dbc | -69.81 (worst of 8) | - | -72.81 (worst of 8) | -68.01 (worst of 8) | dBc | spec/match/CORNER_sample_1..8 |
-| image_after_met_corners, nominal circuit | match.image_after_dbc | -68.01 | - | -69.65 | -64.43 | dBc | spec/match/CORNER |
-| sndr_met_corners, worst of 8 seeds | match.sndr_db | 53.22 (worst of 8) | - | 54.38 (worst of 8) | 53.07 (worst of 8) | dB | spec/match/CORNER_sample_1..8 |
-| sndr_met_corners, nominal circuit | match.sndr_db | 55.88 | - | 56.52 | 54.97 | dB | spec/match/CORNER |
-| cmfb_ota1_met_corners | startup.cm1_err_mv | 21.26 | - | 18.8 | 23.13 | mV | spec/startup/CORNER |
-| skew_image | skew.image_skew_dbc | -90.84 | - | - | - | dBc | spec/skew/CORNER |
+| trim_low | match.span_lo_pct | -1.492 | -1.49 | -1.489 | -1.493 | % | spec/match/CORNER |
+| trim_high | match.span_hi_pct | 1.516 | 1.516 | 1.519 | 1.517 | % | spec/match/CORNER |
+| trim_step | match.step_max_pct | 0.09873 | 0.09959 | 0.0991 | 0.09808 | % | spec/match/CORNER |
+| trim_monotonic | match.step_min_pct | 0.09633 | 0.09589 | 0.09631 | 0.09597 | % | spec/match/CORNER |
+| agree | agree.delta_db | 0.145 | - | - | - | dB | spec/agree/CORNER |
+| notch | mod.notch_db | 24.68 | - | - | - | dB | spec/mod/CORNER |
+| tone | mod.tone_dbfs | -5.843 | -5.921 | -5.975 | -5.895 | dBFS | spec/mod/CORNER |
+| swing_res1 | mod.swing1_v | 0.3222 | 0.3794 | 0.3755 | 0.3546 | V | spec/mod/CORNER |
+| swing_res2 | mod.swing2_v | 0.317 | 0.339 | 0.3493 | 0.339 | V | spec/mod/CORNER |
+| power | mod.power_mw | 1.746 | - | - | - | mW | spec/mod/CORNER |
+| cmfb_ota1 | startup.cm1_err_mv | 16.83 | 15.37 | 14.06 | 20.91 | mV | spec/startup/CORNER |
+| cmfb_ota2 | startup.cm2_err_mv | 13.81 | 21.59 | 16.95 | 16.77 | mV | spec/startup/CORNER |
+| match_after, worst of 8 seeds | match.mis_after_pct | 0.05521 (worst of 8) | 0.05854 (worst of 8) | 0.05306 (worst of 8) | 0.0425 (worst of 8) | % | spec/match/CORNER_sample_1..8 |
+| match_after, nominal circuit | match.mis_after_pct | 0.03737 | 0.03653 | 0.03491 | 0.03706 | % | spec/match/CORNER |
+| match_before, worst of 8 seeds | match.mis_before_pct | 0.2257 (worst of 8) | 0.2197 (worst of 8) | 0.2123 (worst of 8) | 0.2265 (worst of 8) |  | spec/match/CORNER_sample_1..8 |
+| match_before, nominal circuit | match.mis_before_pct | 0.06107 | 0.06306 | 0.06418 | 0.06046 |  | spec/match/CORNER |
+| image_after, worst of 8 seeds | match.image_after_dbc | -64.98 (worst of 8) | -67.01 (worst of 8) | -71.32 (worst of 8) | -66.4 (worst of 8) | dBc | spec/match/CORNER_sample_1..8 |
+| image_after, nominal circuit | match.image_after_dbc | -73.72 | -70.22 | -68.65 | -74.49 | dBc | spec/match/CORNER |
+| image_before, worst of 8 seeds | match.image_before_dbc | -58.79 (worst of 8) | -59.48 (worst of 8) | -59.66 (worst of 8) | -58.64 (worst of 8) |  | spec/match/CORNER_sample_1..8 |
+| image_before, nominal circuit | match.image_before_dbc | -69.64 | -70.22 | -68.65 | -70.56 |  | spec/match/CORNER |
+| sndr, worst of 8 seeds | match.sndr_db | 56.42 (worst of 8) | 57.36 (worst of 8) | 57.61 (worst of 8) | 56.57 (worst of 8) | dB | spec/match/CORNER_sample_1..8 |
+| sndr, nominal circuit | match.sndr_db | 58.19 | 57.83 | 57.57 | 58.64 | dB | spec/match/CORNER |
+| sndr_stretch, worst of 8 seeds | match.sndr_db | 56.42 (worst of 8) | 57.36 (worst of 8) | 57.61 (worst of 8) | 56.57 (worst of 8) | dB | spec/match/CORNER_sample_1..8 |
+| sndr_stretch, nominal circuit | match.sndr_db | 58.19 | 57.83 | 57.57 | 58.64 | dB | spec/match/CORNER |
+| pm_ota1 | stab.pm1_deg | 78.36 | 68.14 | 77.28 | 76.88 | deg | spec/stab/CORNER |
+| pm_ota2 | stab.pm2_deg | 85.7 | 84.81 | 86.38 | 85.53 | deg | spec/stab/CORNER |
+| settle | settle.ts_ns | 6.201 | 6.713 | 7.904 | 5.093 | ns | spec/settle/CORNER |
+| skew_image | skew.image_skew_dbc | -89.66 | - | - | - | dBc | spec/skew/CORNER |
 | quant_levels | quant.wrong_levels | 0 | - | - | - |  | spec/quant/CORNER |
-| pm_ota2_at_tt | stab.pm2_deg | 85.65 | - | - | - | deg | spec/stab/CORNER |
-
-### Rows with no value
-
-These rows, or these corners of them, gave no value in the run. They are shown as no value, never as zero.
-
-- match_after, worst of 8 seeds: no value at ss_cold. Reason: 8 of 32 runs gave no value: at ss_cold sample 1, the command of bench match exited with 1: match: corner_held: even path code visits leave 35.1 uV rms; see build/signoff/rione/spec/match/ss_cold_sample_1/command.log. Pending: met at tt (worst of 8 seeds 0.044%), ss_hot (0.036%, drift at most 0.012%) and ff_cold (0.042%, drift at most 0.016%) on the extracted first resonator (clean-clone CI run of commit e3ddde7), gated there by the project row match_after_met_corners, but every seeded corner deck at ss_cold is refused: its fits leave 31.5 to 299 uV rms against the bench's limits (200 uV on the first fit, 20 uV on the code visits), a misfit that grows with the die's mismatch (the nominal circuit there reads 0.059% after trim and drifts by 0.136% with the code held, from its 32-code sweep); three attempts and the later runs in docs/attempts/match-drift-ss-cold.md.
-- match_before, worst of 8 seeds: no value at ss_cold. Reason: 8 of 32 runs gave no value: at ss_cold sample 1, the command of bench match exited with 1: match: corner_held: even path code visits leave 35.1 uV rms; see build/signoff/rione/spec/match/ss_cold_sample_1/command.log.
-- image_after, worst of 8 seeds: no value at ss_cold. Reason: 8 of 32 runs gave no value: at ss_cold sample 1, the command of bench match exited with 1: match: corner_held: even path code visits leave 35.1 uV rms; see build/signoff/rione/spec/match/ss_cold_sample_1/command.log. Pending: no value at ss_cold: the match fit refuses every seeded corner deck there (match_after above), so the model has no parameters for those dies, and none is filled from another die or the nominal circuit; met at tt (worst of 8 seeds -69.8 dBc), ss_hot (-72.8 dBc) and ff_cold (-68.0 dBc), model, clean-clone CI run of commit e3ddde7, gated there by the project row image_after_met_corners.
-- image_before, worst of 8 seeds: no value at ss_cold. Reason: 8 of 32 runs gave no value: at ss_cold sample 1, the command of bench match exited with 1: match: corner_held: even path code visits leave 35.1 uV rms; see build/signoff/rione/spec/match/ss_cold_sample_1/command.log.
-- sndr, worst of 8 seeds: no value at ss_cold. Reason: 8 of 32 runs gave no value: at ss_cold sample 1, the command of bench match exited with 1: match: corner_held: even path code visits leave 35.1 uV rms; see build/signoff/rione/spec/match/ss_cold_sample_1/command.log. Pending: no value at ss_cold: the match fit refuses every seeded corner deck there (match_after above), so the model has no parameters for those dies, and none is filled from another die or the nominal circuit; met at tt (worst of 8 seeds 53.2 dB), ss_hot (54.4 dB) and ff_cold (53.1 dB), model with the noise an estimate from .noise, clean-clone CI run of commit e3ddde7, gated there by the project row sndr_met_corners.
-- sndr_stretch, worst of 8 seeds: no value at ss_cold. Reason: 8 of 32 runs gave no value: at ss_cold sample 1, the command of bench match exited with 1: match: corner_held: even path code visits leave 35.1 uV rms; see build/signoff/rione/spec/match/ss_cold_sample_1/command.log.
+| pm_ota2_at_tt | stab.pm2_deg | 85.7 | - | - | - | deg | spec/stab/CORNER |
 
 ### Rows not met
 
 These rows have values that miss their limit at some corner; the reason is the one on the pending list.
 
-- trim_low: missed: span_lo -1.488% at tt, -1.414% at ss_cold, -1.488% at ss_hot, -1.483% at ff_cold against -1.5 (span_hi 1.546, 1.633, 1.545, 1.551% met), nominal 32-code sweeps of the clean-clone CI run of commit e3ddde7 (two decks up and down, extracted): the loop's mean step is 0.0978-0.0983% and the centre sits at code 15.15-15.20 (14.39 at ss_cold), and the bank's locked step row leaves no room for it; three attempts in docs/attempts/trim-span-extracted.md.
-- trim_step: missed: step_max 0.1016% at tt, 0.1027% at ss_cold, 0.1015% at ss_hot, 0.1035% at ff_cold against 0.1 (step_min 0.091 to 0.093%, monotonic), the bank's lowest bit weight in the bit model of the nominal 32-code sweeps (two decks up and down, two visits a code, clean-clone CI run of commit e3ddde7, extracted), whose odd-path visits scatter by 10-17 uV rms, about 0.01% on a reading; held-code decks read the largest carries at 0.0973 and 0.0974% at tt and the drawn bank alone steps 0.0997-0.0999% (bank_step met); three attempts in docs/attempts/trim-step-extracted.md.
-- cmfb_ota1: missed at ss_cold: 27.52 mV against 25 (tt 21.26, ss_hot 18.80, ff_cold 23.13 mV, gated at those corners by the project row cmfb_ota1_met_corners; extracted OTA1, references through 10 ohm, clean-clone CI run of commit e3ddde7); a static offset of the CMFB reference and dips of the floating OTA inputs in each non-overlap gap; three attempts in docs/attempts/cmfb-ota1-ss-cold.md, the fourth waits until every part of the specification is built.
+- trim_low: missed: span_lo -1.4935% at tt, -1.4928% at ss_cold, -1.4914% at ss_hot, -1.4925% at ff_cold against -1.5 (span_hi 1.515-1.518% met), nominal 32-code sweeps in Gray order (two decks of 20 codes, extracted first resonator, signoff sim of each corner before the final OTA1 change; CI figures to follow): the loop's mean step is 0.0970% and the centre sits at code 15.36-15.39, where both span rows need 15.46-15.54; the bank's locked step row leaves no larger step, and two readings of the centre (the bench's Gray-order sweeps and a refit with the concurrent sample as its own column) disagree by 0.14 code, three times that window; four attempts in docs/attempts/trim-span-extracted.md, R21 in docs/design.md.
 
-Rows stated at fewer corners: agree at tt (the specification compares model and transistors at typical); notch at tt (the specification shows noise shaping at typical; tone and swings hold at every corner); power at tt (the specification states power at typical); cmfb_ota1_met_corners at tt, ss_hot, ff_cold (cmfb_ota1 is pending at ss_cold (27.5 mV); it is met at these corners); skew_image at tt (the budget of the even/odd sampling skew is 10 ps, about -72 dBc of image; the row holds the model's image of the skew measured at typical, and the clkgen bench prints the spread of the sampling edges at ff_cold and ss_hot (make blocks) and at the crossed corners); quant_levels at tt (a count of wrong DAC levels is a logic figure: one run at typical catches a register loaded in the wrong phase, and make blocks prints the same count with the register margins at ff_cold); pm_ota2_at_tt at tt (the same figure and limit as the locked row pm_ota2, at typical alone, so that the planted fault ota2_cascode_length reruns one stab run rather than four).
+Rows stated at fewer corners: agree at tt (the specification compares model and transistors at typical); notch at tt (the specification shows noise shaping at typical; tone and swings hold at every corner); power at tt (the specification states power at typical); skew_image at tt (the budget of the even/odd sampling skew is 10 ps, about -72 dBc of image; the row holds the model's image of the skew measured at typical, and the clkgen bench prints the spread of the sampling edges at ff_cold and ss_hot (make blocks) and at the crossed corners); quant_levels at tt (a count of wrong DAC levels is a logic figure: one run at typical catches a register loaded in the wrong phase, and make blocks prints the same count with the register margins at ff_cold); pm_ota2_at_tt at tt (the same figure and limit as the locked row pm_ota2, at typical alone, so that the planted fault ota2_cascode_length reruns one stab run rather than four).
 
 ### The model over every die
 
@@ -255,11 +226,11 @@ image_after, image_before and sndr are figures of the behavioural model (rione/m
 
 | Row | Limit | Min | Typical (tt, nominal die) | Max | Unit | Dies | From |
 |---|---|---|---|---|---|---|---|
-| image_after | at most -58, each of 8 seeds | -87.39 (ss_hot sample 3) | -68.01 | -64.43 (ff_cold) | dBc | 28 of 36 | model |
-| image_before | no limit (printed) | -84.66 (ss_hot sample 2) | -65.72 | -58.57 (ff_cold sample 8) | dBc | 28 of 36 | model |
-| sndr, sndr_stretch | at least 52, each of 8 seeds; at least 55, each of 8 seeds (stretch) | 53.07 at -5 dBFS (ff_cold sample 8) | 55.88 at -6 dBFS | 56.73 at -6 dBFS (tt sample 4) | dB | 28 of 36 | model |
+| image_after | at most -58, each of 8 seeds | -79.46 (ss_hot sample 5) | -73.72 | -64.98 (tt sample 5) | dBc | 36 of 36 | model |
+| image_before | no limit (printed) | -79.46 (ss_hot sample 5) | -69.64 | -58.64 (ff_cold sample 8) | dBc | 36 of 36 | model |
+| sndr, sndr_stretch | at least 52, each of 8 seeds; at least 55, each of 8 seeds (stretch) | 56.42 at -4 dBFS (tt sample 4) | 58.19 at -4 dBFS | 58.85 at -3 dBFS (tt sample 8) | dB | 36 of 36 | model |
 
-Dies left out of this table, with the reason: ss_cold sample 1: the match run failed: corner_held: even path code visits leave 35.1 uV rms; ss_cold sample 2: the match run failed: corner_held: even path code visits leave 113.0 uV rms; ss_cold sample 3: the match run failed: corner_held: even path fit leaves 299.3 uV rms; ss_cold sample 4: the match run failed: corner_held: odd path code visits leave 58.8 uV rms; ss_cold sample 5: the match run failed: corner_held: even path code visits leave 32.6 uV rms; ss_cold sample 6: the match run failed: corner_held: even path code visits leave 81.4 uV rms; ss_cold sample 7: the match run failed: corner_held: even path code visits leave 34.0 uV rms; ss_cold sample 8: the match run failed: corner_held: even path code visits leave 31.5 uV rms.
+Every die of the run (36) has its model.
 
 ## Plots
 
@@ -289,8 +260,8 @@ The drawn cells of the first resonator, whose extraction every bench above simul
 
 ![Spectrum after trim, model](plots/datasheet_model_spectrum.png)
 
-Spectrum after trim from the model, not from the transistors: the nominal die at tt (1.8 V, 27 C), its parameters at tt with the model's code 15 (parameters_corner of spec/match/tt/model.json from `signoff run signoff/rione.toml`, run folder build/signoff/rione), a -6 dBFS tone at 8.1875 MHz, an 8192-sample Hann record after 512 warm-up samples, run through rione.model.run by this generator. SNDR 55.88 dB in 7.6-8.4 MHz (shaded), image -68.01 dBc. The model's noise is an estimate from .noise (ngspice has no periodic noise analysis). model.json also marks as estimated: noise1 and noise2 are an estimate from .noise (ngspice has no periodic noise analysis); the second resonator's gains c and a2 and the local loop g are design values; its k2 comes from OTA2's DC gain in its transfer; tau1, slew1 and the sampling skew come from the match deck at its own time step (1 ns at most; its edges read to about 1 ps, where the skew bench reads clkgen alone at 50 ps); k1 is the mean of the two paths' k + m: the decks do not resolve the paths' difference.
+Spectrum after trim from the model, not from the transistors: the nominal die at tt (1.8 V, 27 C), its parameters at tt with the model's code 15 (parameters_corner of spec/match/tt/model.json from `signoff run signoff/rione.toml`, run folder build/signoff/rione), a -6 dBFS tone at 8.1875 MHz, an 8192-sample Hann record after 512 warm-up samples, run through rione.model.run by this generator. SNDR 56.55 dB in 7.6-8.4 MHz (shaded), image -73.72 dBc. The model's noise is an estimate from .noise (ngspice has no periodic noise analysis). model.json also marks as estimated: noise1 and noise2 are an estimate from .noise (ngspice has no periodic noise analysis); the second resonator's gains c and a2 and the local loop g are design values; its k2 comes from OTA2's DC gain in its transfer; tau1, slew1 and the sampling skew come from the match deck at its own time step (1 ns at most; its edges read to about 1 ps, where the skew bench reads clkgen alone at 50 ps); k1 is the mean of the two paths' k + m: the decks do not resolve the paths' difference.
 
 ![SNDR against input level, model](plots/datasheet_model_sndr.png)
 
-SNDR in 7.6-8.4 MHz against input level from the model, not from the transistors: sndr_by_level of spec/match/tt/model.json (the nominal die at tt) and spec/match/ff_cold_sample_8/model.json (ff_cold sample 8, the worst die), from `signoff run signoff/rione.toml`, run folder build/signoff/rione; each die at its corner's supply and temperature and its model code, an 8192-sample Hann record, tone at 8.1875 MHz. The worst die is the one of lowest peak SNDR in the run, ff_cold sample 8. The limit is dotted, the stretch limit dash-dotted. The model's noise is an estimate from .noise (ngspice has no periodic noise analysis). `make sweep` draws the same curves in 1 dB steps (docs/sweep-sndr.md).
+SNDR in 7.6-8.4 MHz against input level from the model, not from the transistors: sndr_by_level of spec/match/tt/model.json (the nominal die at tt) and spec/match/tt_sample_4/model.json (tt sample 4, the worst die), from `signoff run signoff/rione.toml`, run folder build/signoff/rione; each die at its corner's supply and temperature and its model code, an 8192-sample Hann record, tone at 8.1875 MHz. The worst die is the one of lowest peak SNDR in the run, tt sample 4. The limit is dotted, the stretch limit dash-dotted. The model's noise is an estimate from .noise (ngspice has no periodic noise analysis). `make sweep` draws the same curves in 1 dB steps (docs/sweep-sndr.md).

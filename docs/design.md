@@ -89,7 +89,9 @@ One block a file under cells/. Leaf cells are listed in signoff/rione.toml; the 
   bench draws 20 uA (two identical diodes take half each).
 - p1 and p2 of the OTAs are the CMFB phases; the resonators drive them with e and o.
 - comparator: q is high when (inp - inn) > (refp - refn). The +th instance gets refp - refn = +0.1 V,
-  the -th instance -0.1 V, both from a poly ladder between vrefp and vrefn inside quant.
+  the -th instance -0.1 V, both from a poly ladder between vrefp and vrefn inside quant (4.5, 1 and
+  4.5 kohm, 100 uA; each tap bypassed by 1 pF, so that the strobes' kicks leave the trips within 0.7 mV
+  of +-0.1 V, docs/notes/comparator-trip-inside-threshold.md).
 - DAC gates of path E (O likewise): ue high when the path transfers with v = +1, de with v = -1, ze
   high whenever the DAC capacitors' left plates sit at vcm (the other path's phase, or v = 0); ueb and
   deb are complements for the PMOS switches to vrefp.
@@ -160,18 +162,18 @@ so any systematic even/odd offset shows directly in trim_low or trim_high.
 Joint condition after extraction (R21). Both span rows hold when 15.5 x step - 1.5% exceeds the
 centre's offset from 15.5 codes, |centre - 15.5| x step. The match bench reads both on the nominal
 circuit from its 32-code sweeps (Gray order, two decks of 20 codes, docs/notes/match-sweep-sign-order.md),
-extracted first resonator, `signoff sim signoff/rione.toml match --corner C --samples 0`:
+extracted first resonator, `signoff run signoff/rione.toml` in the clean-clone CI run of commit f03aee8:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| mean step (%) | 0.09704 | 0.09701 | 0.09708 | 0.09702 |
-| 15.5 x step - 1.5 (%) | +0.0041 | +0.0037 | +0.0048 | +0.0038 |
-| centre (code) | 15.39 | 15.39 | 15.36 | 15.38 |
-| abs(centre - 15.5) x step (%) | 0.0107 | 0.0109 | 0.0134 | 0.0113 |
-| joint margin (%) | -0.0065 | -0.0072 | -0.0086 | -0.0075 |
+| mean step (%) | 0.09704 | 0.09698 | 0.09703 | 0.09710 |
+| 15.5 x step - 1.5 (%) | +0.0041 | +0.0031 | +0.0040 | +0.0050 |
+| centre (code) | 15.38 | 15.36 | 15.35 | 15.38 |
+| abs(centre - 15.5) x step (%) | 0.0118 | 0.0133 | 0.0146 | 0.0117 |
+| joint margin (%) | -0.0078 | -0.0102 | -0.0106 | -0.0067 |
 
-So the condition misses by 0.007-0.009% at every corner, which is trim_low (span_lo -1.491 to
--1.494%) while trim_high keeps 0.015-0.018%. The window that the step leaves for the centre is
+So the condition misses by 0.007-0.011% at every corner, which is trim_low (span_lo -1.489 to
+-1.493%) while trim_high keeps 0.016-0.019%. The window that the step leaves for the centre is
 +-0.04 code. The centre's reading is not that good: the bench's former sweeps, refitted with a
 column for the other path's concurrent sample (docs/notes/match-concurrent-sample.md), or run on a
 netlist without the five coupling capacitors, put the same circuit's centre 0.14 code higher than
