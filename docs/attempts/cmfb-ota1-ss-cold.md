@@ -17,3 +17,6 @@ Attempt 4 meets the row at every corner. What is left: the inputs still drop by 
 (a change to the switch networks of res1 and res2), and the stab bench starts the replica from uic with
 vbp near vdd, so its common mode before the step is 18.8 mV off at ss_cold (8.3 mV with the diode),
 inside the bench's 25 mV check.
+In the clean-clone CI run of commit f03aee8 (with the quantizer's stiffer ladder as well): cm1_err_mv
+16.83, 15.37, 14.06 and 20.91 mV at tt, ss_cold, ss_hot and ff_cold, met; settle 6.20, 6.71, 7.90 and
+5.09 ns; pm1 78.4, 68.1, 77.3 and 76.9 deg.

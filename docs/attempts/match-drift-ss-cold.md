@@ -80,3 +80,12 @@ match_after, image_after and sndr are met at ss_cold with this change. The nomin
 0.045% against the plan's 0.04% is a difference of two readings of different decks (the 27 C search of
 one visit a code against the corner's 32-code sweep), each good to about 0.01% (R26); the seeded dies,
 whose corner deck holds their codes four visits each, drift by at most 0.012%.
+
+In the clean-clone CI run of commit f03aee8, with the rest of that landing (OTA1's replica CMFB
+reference, the quantizer's stiffer ladder, the sweeps in Gray order): every seeded corner deck is
+accepted at every corner; match_after reads at worst 0.055, 0.059, 0.053 and 0.043% (tt, ss_cold,
+ss_hot, ff_cold, 8 seeds), met; drift_max_pct on the seeded dies 0.016-0.043% at ss_cold, 0.015-0.042%
+at ss_hot and 0.004-0.015% at ff_cold, and 0.047% on the nominal circuit at ss_cold, against the plan's
+0.04% (printed, no row). The seeded dies at ss_cold drifted by at most 0.012% before OTA1's reference
+changed (the scratch run above), so the larger drift goes with OTA1's heavier CMFB capacitors; it is
+not traced further here. The plates read 0.3-4.1 uV off vcm as each sampling ends on every die.

@@ -71,3 +71,7 @@ re-centring of the replica is taken on a reading whose own uncertainty is three 
 trim_low stays pending with its best figure, -1.4961% (tt, the former sweeps with the wider half
 plate) and -1.4935% as the bench reads now. A wider window needs a larger in-loop step, which the
 bank's locked step row does not allow.
+
+In the clean-clone CI run of commit f03aee8: span_lo -1.4922 / -1.4898 / -1.4894 / -1.4933% and
+span_hi 1.5159 / 1.5164 / 1.5187 / 1.5167% (tt / ss_cold / ss_hot / ff_cold), centre at code 15.38,
+15.36, 15.35 and 15.38, mean step 0.0970-0.0971%. trim_low stays pending with these figures.

@@ -93,3 +93,8 @@ trim_step and trim_monotonic are met at the four corners. The known step reads 0
 step of the odd path's input by 0.1% moves G_odd/G_even by 0.1% x G_odd/G_even, so each deck's
 reading is 0.1% x (1 + its mean mismatch), about 0.0993% for the first deck and 0.1008% for the
 second, which is the spread between the decks that the first runs of this attempt showed.
+
+In the clean-clone CI run of commit f03aee8 (the same code with OTA1's replica CMFB reference and the
+quantizer's stiffer ladder): step_max 0.0987 / 0.0996 / 0.0991 / 0.0981%, step_min 0.0963 / 0.0959 /
+0.0963 / 0.0960% (tt / ss_cold / ss_hot / ff_cold), known step 0.1003 / 0.0996 / 0.0992 / 0.1006%,
+bank model residual 0.004-0.012%, odd code visits 2.3-6.4 uV rms: trim_step and trim_monotonic met.
