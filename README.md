@@ -40,75 +40,75 @@ not met stand in signoff/pending with their reason.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | from | state |
 |---|---|---|---|---|---|---|---|---|
-| pm_ota1 | stab.pm1_deg | >= 60 deg | 76.9 | 68.0 | 77.0 | 76.1 | extracted OTA1 | met |
+| pm_ota1 | stab.pm1_deg | >= 60 deg | 78.4 | 68.1 | 77.3 | 76.9 | extracted OTA1 | met |
 | pm_ota2 | stab.pm2_deg | >= 60 deg | 85.7 | 84.8 | 86.4 | 85.5 | schematic OTA2 | met |
-| cmfb_ota1 | startup.cm1_err_mv | <= 25 mV | 21.3 | 27.5 | 18.8 | 23.1 | extracted OTA1 | missed at ss_cold (pending) |
-| cmfb_ota2 | startup.cm2_err_mv | <= 25 mV | 13.7 | 21.6 | 17.2 | 17.2 | schematic OTA2 | met |
-| settle | settle.ts_ns | <= 25 ns | 5.45 | 5.21 | 6.62 | 4.49 | extracted OTA1 | met |
-| notch | mod.notch_db | >= 10 dB at tt | 27.3 | | | | extracted first resonator | met |
-| tone | mod.tone_dbfs | -7 to -5 dBFS | -5.89 | -6.25 | -6.22 | -6.13 | extracted first resonator | met |
-| swing_res1 | mod.swing1_v | <= 0.5 V | 0.418 | 0.400 | 0.411 | 0.409 | extracted first resonator | met |
-| swing_res2 | mod.swing2_v | <= 0.5 V | 0.421 | 0.396 | 0.440 | 0.450 | extracted first resonator | met |
-| power | mod.power_mw | <= 9 mW at tt | 1.65 | | | | extracted first resonator | met |
-| match_after | match.mis_after_pct | <= 0.1%, 8 seeds | 0.044 | no value (8 of 8 corner decks refused) | 0.036 | 0.042 | extracted first resonator | pending at ss_cold |
-| match_before (printed) | match.mis_before_pct | printed | 0.218 | no value | 0.218 | 0.238 | extracted first resonator | printed |
-| drift (printed, no row) | match.drift_max_pct | budget 0.04% | 0 | 0.136 (nominal) | 0.012 | 0.016 | extracted first resonator | over budget at ss_cold |
-| trim_low | match.span_lo_pct | <= -1.5% | -1.488 | -1.414 | -1.488 | -1.483 | extracted, nominal | missed (pending) |
-| trim_high | match.span_hi_pct | >= 1.5% | 1.546 | 1.633 | 1.545 | 1.551 | extracted, nominal | met |
-| trim_step | match.step_max_pct | <= 0.1% | 0.102 | 0.103 | 0.102 | 0.104 | extracted, nominal | missed (pending) |
-| trim_monotonic | match.step_min_pct | >= 0% | 0.093 | 0.093 | 0.093 | 0.091 | extracted, nominal | met |
-| image_after | match.image_after_dbc | <= -58 dBc, 8 seeds | -69.8 | no value (fit refused) | -72.8 | -68.0 | model | pending at ss_cold |
-| image_before (printed) | match.image_before_dbc | printed | -59.5 | no value | -60.0 | -58.6 | model | printed |
-| sndr | match.sndr_db | >= 52 dB, 8 seeds | 53.2 | no value (fit refused) | 54.4 | 53.1 | model | pending at ss_cold |
-| sndr_stretch (printed) | match.sndr_db | >= 55 dB | 53.2 | no value | 54.4 | 53.1 | model | stretch, missed |
-| agree | agree.delta_db | <= 1 dB at tt | 0.19 | | | | model against extracted first resonator | met |
+| cmfb_ota1 | startup.cm1_err_mv | <= 25 mV | 16.8 | 15.4 | 14.1 | 20.9 | extracted OTA1 | met |
+| cmfb_ota2 | startup.cm2_err_mv | <= 25 mV | 13.8 | 21.6 | 17.0 | 16.8 | schematic OTA2 | met |
+| settle | settle.ts_ns | <= 25 ns | 6.20 | 6.71 | 7.90 | 5.09 | extracted OTA1 | met |
+| notch | mod.notch_db | >= 10 dB at tt | 24.7 | | | | extracted first resonator | met |
+| tone | mod.tone_dbfs | -7 to -5 dBFS | -5.84 | -5.92 | -5.98 | -5.90 | extracted first resonator | met |
+| swing_res1 | mod.swing1_v | <= 0.5 V | 0.322 | 0.379 | 0.376 | 0.355 | extracted first resonator | met |
+| swing_res2 | mod.swing2_v | <= 0.5 V | 0.317 | 0.339 | 0.349 | 0.339 | extracted first resonator | met |
+| power | mod.power_mw | <= 9 mW at tt | 1.75 | | | | extracted first resonator | met |
+| match_after | match.mis_after_pct | <= 0.1%, 8 seeds | 0.055 | 0.059 | 0.053 | 0.043 | extracted first resonator | met |
+| match_before (printed) | match.mis_before_pct | printed | 0.226 | 0.220 | 0.212 | 0.227 | extracted first resonator | printed |
+| drift (printed, no row) | match.drift_max_pct | budget 0.04% | 0 | 0.043 (0.047 nominal) | 0.042 (0.044 nominal) | 0.015 (0.030 nominal) | extracted first resonator | over the budget at ss |
+| trim_low | match.span_lo_pct | <= -1.5% | -1.492 | -1.490 | -1.489 | -1.493 | extracted, nominal | missed (pending) |
+| trim_high | match.span_hi_pct | >= 1.5% | 1.516 | 1.516 | 1.519 | 1.517 | extracted, nominal | met |
+| trim_step | match.step_max_pct | <= 0.1% | 0.0987 | 0.0996 | 0.0991 | 0.0981 | extracted, nominal | met |
+| trim_monotonic | match.step_min_pct | >= 0% | 0.0963 | 0.0959 | 0.0963 | 0.0960 | extracted, nominal | met |
+| image_after | match.image_after_dbc | <= -58 dBc, 8 seeds | -65.0 | -67.0 | -71.3 | -66.4 | model | met |
+| image_before (printed) | match.image_before_dbc | printed | -58.8 | -59.5 | -59.7 | -58.6 | model | printed |
+| sndr | match.sndr_db | >= 52 dB, 8 seeds | 56.4 | 57.4 | 57.6 | 56.6 | model | met |
+| sndr_stretch (printed) | match.sndr_db | >= 55 dB | 56.4 | 57.4 | 57.6 | 56.6 | model | stretch, met |
+| agree | agree.delta_db | <= 1 dB at tt | 0.14 | | | | model against extracted first resonator | met |
 
-The project's own rows hold the locked rows that miss at one corner at the corners where they are
-met (R32 of the review table), and carry the planted faults:
+The project's own rows carry the planted faults:
 
 | project row | figure | limit | corners | value | from | state |
 |---|---|---|---|---|---|---|
-| match_after_met_corners | match.mis_after_pct | <= 0.1%, 8 seeds | tt, ss_hot, ff_cold | 0.044 worst | extracted | met |
-| image_after_met_corners | match.image_after_dbc | <= -58 dBc, 8 seeds | tt, ss_hot, ff_cold | -68.0 worst | model | met |
-| sndr_met_corners | match.sndr_db | >= 52 dB, 8 seeds | tt, ss_hot, ff_cold | 53.1 worst | model | met |
-| cmfb_ota1_met_corners | startup.cm1_err_mv | <= 25 mV | tt, ss_hot, ff_cold | 23.1 worst | extracted OTA1 | met |
-| skew_image | skew.image_skew_dbc | <= -70 dBc | tt | -90.8 (skew -0.07 ps) | model, skew of the clkgen schematic | met |
+| skew_image | skew.image_skew_dbc | <= -70 dBc | tt | -89.7 (skew -0.03 ps) | model, skew of the clkgen schematic | met |
 | quant_levels | quant.wrong_levels | 0 | tt | 0 | schematic | met |
 | pm_ota2_at_tt | stab.pm2_deg | >= 60 deg | tt | 85.7 | schematic OTA2 | met |
 
 Every figure comes from `signoff run signoff/rione.toml` in the clean-clone `.ci/run` of commit
-e3ddde7 (the pending list, the documents and the datasheet were written from that run and committed
-after it; the clean-clone run of commit de711f0, after one change to the match bench's CPU record
-described below, gave every figure the same), with the first
-resonator's OTA, capacitor array and trim bank simulated from their extracted layout. The
-transistor figures are the same as those of the runs before the model was built. The match figures
-are the worst of 8 seeds, except the trim rows and the ss_cold drift, which are the nominal
-circuit's; the trim rows come from a sweep of all 32 codes at the corner's own supply and
-temperature, two visits a code, in two decks side by side (codes 0 to 16 upward and 31 to 15
-downward) joined by one bank model (docs/notes/ci-time-split-sweep.md).
+f03aee8 (the pending list, the documents and the datasheet were written from that run and committed
+after it), with the first resonator's OTA, capacitor array and trim bank simulated from their
+extracted layout. The match figures are the worst of 8 seeds, except the trim rows, which are the
+nominal circuit's; the trim rows come from a sweep of all 32 codes at the corner's own supply and
+temperature, two visits a code, in Gray order in two decks of 20 codes side by side (codes 0-15 and
+24-27, and their complements), joined by one bank model, with a known 0.1% step of the odd path's
+input read in the same fit (0.0992-0.1006%; docs/notes/match-sweep-sign-order.md). The match bench
+also prints each path's summing-plate error as each sampling ends (plate_even_uv, plate_odd_uv):
+0.3-4.1 uV on every die.
 
-On every die the model's production trim picked the same code as the match bench (24 accepted
-seeded dies and the four nominal ones). The model's peak SNDR lies 2 to 6 dB below the ideal loop's
-58.7 dB: the quantizer's comparators trip about 31 mV inside their thresholds (R35 of the review
-table, docs/notes/comparator-trip-inside-threshold.md), and the .noise estimate adds 119-141 uV rms a
-transfer on x1 and 329-397 uV on x2. The model takes one -x(n) coefficient for both paths, since the
-match decks do not resolve the paths' difference (R34, docs/notes/model-kept-state-per-path.md).
+The one row not met is trim_low: the trim's span is wide enough (3.006-3.008%) but the loop centres
+at code 15.35-15.38 where both span rows need 15.46-15.54 (R21 in docs/design.md, four attempts in
+docs/attempts/trim-span-extracted.md).
+
+The model's production trim picked the match bench's code on 32 of the 36 dies; on the nominal
+circuit and seed 7 at ss_cold and at ss_hot it picked 16 where the match bench picked 15. The model's peak SNDR lies 0 to 2 dB
+below the ideal loop's 58.7 dB: the .noise estimate adds 113-137 uV rms a transfer on x1 and
+325-393 uV on x2, and the comparators of a seeded die trip up to 18 mV from +-0.1 V (within 0.7 mV on
+the nominal circuit). The model takes one -x(n) coefficient for both paths, since the match decks do
+not resolve the paths' difference (R34, docs/notes/model-kept-state-per-path.md).
 
 Three planted faults are caught, each on a short run at tt: the second OTA's cascodes at L = 3.5 um
 (tests/faults/ota2_cascode_length.patch) by pm_ota2_at_tt, where the stab bench withholds the margin;
 the nmos of ea's final driver at a quarter of its width (tests/faults/clkgen_weak_edge.patch, about
-100 ps of even/odd skew, -51.7 dBc in the model on a scratch run of the patched copy) by skew_image; and the even path register of the
-quantizer loaded in the odd phase (tests/faults/quant_register_phase.patch, 16 wrong levels on a scratch run) by
-quant_levels. The CI run's faults check took 125 s for the three.
+100 ps of even/odd skew, -51.7 dBc in the model on an earlier scratch run of the patched copy) by
+skew_image; and the even path register of the quantizer loaded in the odd phase
+(tests/faults/quant_register_phase.patch, 16 wrong levels on an earlier scratch run) by quant_levels.
+The CI run's faults check took 79 s for the three.
 
 The drawn cells' own configurations judge zero DRC errors (KLayout and Magic), an LVS match and their
 row on the extraction:
 
 | configuration | cell | DRC (KLayout, Magic) | LVS | row | tt | ss_cold | ss_hot | ff_cold | area |
 |---|---|---|---|---|---|---|---|---|---|
-| signoff/ota1.toml | ota1 | 0 errors | match | settle_extracted, <= 25 ns | 5.45 | 5.21 | 6.62 | 4.49 | 9217 um^2 |
-| signoff/res1_caps.toml | res1_caps | 0 errors | match | caps_centre (project row), within +-0.02% | -0.000002 | -0.000002 | -0.000002 | -0.000003 | 20383 um^2 |
-| signoff/trimbank.toml | trimbank | 0 errors | match | bank_step, <= 0.1% | 0.09972 | 0.09969 | 0.09967 | 0.09993 | 1819 um^2 |
+| signoff/ota1.toml | ota1 | 0 errors | match | settle_extracted, <= 25 ns | 6.20 | 6.71 | 7.90 | 5.09 | 10482 um^2 |
+| signoff/res1_caps.toml | res1_caps | 0 errors | match | caps_centre (project row), within +-0.02% | -0.0000024 | -0.0000020 | -0.0000020 | -0.0000030 | 20383 um^2 |
+| signoff/trimbank.toml | trimbank | 0 errors | match | bank_step, <= 0.1% | 0.09969 | 0.09963 | 0.09962 | 0.09994 | 1819 um^2 |
 
 Each verdict is SIGNOFF PASS (the same CI run, extracted). The layout fault (the array's column
 order with one entry typed wrong, tests/faults/res1_caps_column_order.patch) is caught by LVS.
@@ -130,13 +130,13 @@ record of a -6 dBFS tone at 8.1875 MHz, from the model.json of the same run's ma
 The datasheet (docs/datasheet.md, generated by `make datasheet` from the same run) gives the pins,
 operating conditions, the trim procedure as an application note, every figure at each corner and the
 model's curves. `make sweep` records the model's SNDR against input level from -60 to +3 dBFS for the
-nominal die at tt and the worst die of the run (ff_cold, seed 8) in docs/sweep-sndr.md.
+nominal die at tt and the worst die of the run (tt, seed 4) in docs/sweep-sndr.md.
 
 ![Layout of the first resonator's OTA](docs/plots/layout_ota1.png)
 
 The layouts are drawn by layout/res1.py (`make plots`); the pictures are rendered from the GDS.
 Crossed corners (slow and cold at the high supply, fast and hot at the low supply, sf, fs, and
-passives against transistors) are recorded in docs/crossed.md.
+passives against transistors) are recorded in docs/crossed.md: every block meets its rule there.
 
 ## Use
 
@@ -173,38 +173,30 @@ bootsw, clkgen and quant at their hardest corners) beside the unit tests, prints
 the total wall and CPU time. The drawn cells' configurations, the block benches and the unit tests
 run beside signoff/rione.toml, whose benches take most of the time.
 
-The clean-clone `.ci/run` of commit e3ddde7 took 2452 s on 8 cores (40.9 minutes; make test 2452 s,
-18371 s of CPU in all; signoff/rione.toml 2452 s wall and 17250 s of CPU, its spec check 2326 s and
-the three faults 125 s; signoff/ota1.toml 343 s, res1_caps.toml 24 s, trimbank.toml 31 s). The CI
-run of e3ddde7 printed model_cpu_s without the short decks (1.3-2.1 s), because the bench's own
-module and the copy that rione/blocks.py imported kept separate CPU records; commit 0b9a727 runs the
-package's copy of rione/match.py. The clean-clone `.ci/run` of commit de711f0, with that change and
-with the locked files beside the clone (lock check passed), took 2218 s (37.0 minutes; 16460 s of CPU
-in all; signoff/rione.toml 2218 s wall and 15460 s of CPU, its spec check 2089 s and the faults
-129 s; ota1.toml 307 s, res1_caps.toml 24 s, trimbank.toml 25 s; 169 unit tests passed), with every
-figure of values.csv the same as in the run of e3ddde7 and model_cpu_s at 10.8-27.4 s a match run.
-Earlier clean-clone runs of the decks before the model took 2774 to 3673 s (20515 to 26949 s of CPU)
-for one amount of work, as the machine's speed went. The model adds about 1100 s of CPU a run (agree
-about 800 s, the model's short decks and its own share 11-27 s a match run, the skew and quant runs
-and their faults, less the three stab runs that the ota2 fault no longer reruns), so at the slowest
-of those speeds (about 1.6 to 1.75 times the CPU of these two runs) CI would take about 3800-3900 s:
-it stays listed in signoff/pending (ci:time).
-The 36 match runs take about two thirds of that CPU, the whole modulator (mod, startup and agree)
-about a quarter; the time steps and solver options of these benches were each checked against the
-run they replaced (docs/notes/ci-time-step-and-bypass.md, docs/notes/match-cpu-trtol.md), and the
-nominal runs' 32-code sweeps run as two decks side by side (docs/notes/ci-time-split-sweep.md).
+The clean-clone `.ci/run` of commit f03aee8, with an empty HOME and the locked files beside the
+clone (lock check passed), took 1498 s on 8 cores (25.0 minutes; 11176 s of CPU in all;
+signoff/rione.toml 1498 s wall and 10474 s of user CPU, its spec check 1418 s and the three faults
+79 s; signoff/ota1.toml 198 s, res1_caps.toml 17 s, trimbank.toml 19 s; 183 unit tests passed). The
+run of commit 833eaf7 before it, with the former threshold ladder, took 1619 s and failed on
+swing_res2 at tt (0.5115 V, R35 of the review table). The drawn cells' configurations, whose work
+did not change, took 0.73-0.75 times the CPU of the clean-clone run of commit de711f0 (2218 s, 16460 s
+of CPU), so this machine ran about 1.35 times as fast. Earlier clean-clone runs on the same kind of
+machine took 1.6 to 1.75 times the CPU of de711f0's run for the same work; at that speed this work
+would take about 3300-3600 s, so CI's time stays listed in signoff/pending (ci:time).
+The 36 match runs take about half of that CPU, the whole modulator (mod, startup and agree) about a
+third; the time steps and solver options of these benches were each checked against the run they
+replaced (docs/notes/ci-time-step-and-bypass.md, docs/notes/match-cpu-trtol.md), and the nominal runs'
+32-code sweeps run as two decks side by side (docs/notes/ci-time-split-sweep.md).
 
 ## Open items
 
 Everything that is not met is listed, with its reason and best figure, in signoff/pending, which
-`make test` prints; every part of the specification is built. In short: OTA1's common-mode start-up
-at ss_cold, the path mismatch after trim at ss_cold (a misfit of the seeded decks there that grows
-with the die's mismatch), and with it the model's image and SNDR rows at ss_cold, which have no
-parameters on dies whose fit is refused; the trim span at code 0 and the largest trim step as the
-bench reads it; the stab bench's start at one crossed corner; and CI's time on a slow machine. Each
-transistor row has three recorded attempts (docs/attempts/). The review table (doc/design_review.rst)
-also keeps open the comparators' trip points (R35) and the paths' -x(n) coefficient in the model
-(R34).
+`make test` prints; every part of the specification is built. In short: the trim span at code 0
+(trim_low, four recorded attempts in docs/attempts/), whose centre the bench reads 0.1 code low with
+a reading that two methods give 0.14 code apart; and CI's time on a slow machine. The review table
+(doc/design_review.rst) also keeps open the paths' -x(n) coefficient in the model (R34); the drift of
+the seeded dies between 27 C and the ss corners reads up to 0.043% against the plan's 0.04% (printed,
+no row).
 
 ## Layout of the project
 
