@@ -47,3 +47,7 @@ tests/test_phase_margin.py); at the four locked corners it reads the same margin
 settle bench stopped the same way at this crossing, and takes the same 1 ps start.
 
 No crossing was added as a row: every block met its rule, and the crossings stay outside CI's time.
+
+The quantizer's threshold ladder changed after this run (a quarter of its resistance and 1 pF on each
+tap, docs/notes/comparator-trip-inside-threshold.md); the quant bench was not run at the crossings
+with it. `make blocks` in CI runs it at tt and ff_cold.
