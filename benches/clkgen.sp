@@ -93,6 +93,9 @@ while k < 17
   let window = edge - 1n
   meas tran edge_clock when v(clk)=vhalf rise=1 td=window
   meas tran edge_state find v(e) at=edge
+  * an edge that a measure does not find leaves its default, and the lead reads about -1 s
+  let edge_plate_n = -1
+  let edge_plate_p = 1
   if edge_state > vhalf
     meas tran edge_advanced when v(ea)=vhalf fall=1 td=window
     meas tran edge_advanced_signed when even_advanced=vhalf fall=1 td=window

@@ -26,7 +26,9 @@ rinput_n vcm inn 100
 xsample_p inp input_p vdd vss vdd vss bootsw
 xsample_n inn input_n vdd vss vdd vss bootsw
 xbottom_p sum_p vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbottom_odd_p in res1
+xbottom_p_p sum_p vss vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbottom_odd_p_p in res1
 xbottom_n sum_n vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbottom_odd_n in res1
+xbottom_n_p sum_n vss vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbottom_odd_n_p in res1
 xrest_p dac_p vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdac_rest_odd_p in res1
 xrest_p_p dac_p vss vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdac_rest_odd_p_p in res1
 xrest_n dac_n vdd vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xdac_rest_odd_n in res1

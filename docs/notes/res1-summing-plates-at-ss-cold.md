@@ -27,3 +27,11 @@ ends the sampling phase (plate_even_uv, plate_odd_uv and one pair for each deck)
 kick leaves.
 
 Measured after the fix: see docs/attempts/match-drift-ss-cold.md, attempt 4.
+
+Not changed: the summing-side plates of the 8 fF Cg capacitors (gplus_*_right, gminus_*_right) keep
+a minimum lvt nmos alone on epa, ema, opa or oma. Their input plates jump from vcm to x2, which sits
+within about +-0.35 V of vcm, so a kick there stays below the 1.46 V of the Cs_in plates, but it was
+not measured; a transmission gate there needs the complements of the four signed advanced phases.
+g is 0.8% of the loop and spreads only the noise-transfer zeros, so an error of a fraction of g moves
+no image; the design guide keeps it as a known hazard.
+
