@@ -217,7 +217,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - a switch that conducts over the whole kick (transmission gate, or a gate above vdd within
        the 2.08 V rule); each plate's error printed by the match bench
      - match_after, drift_max_pct and the model rows at ss_cold; cmfb_ota1 at ss_cold
-     - done: the four summing-side plates held by transmission gates (pmos on the new complements eab and oab, opening 30-56 ps before the nmos, complement_lead_ps of the clkgen bench); every seeded ss_cold corner deck is accepted, the plates read 0.3-4.1 uV off vcm as each sampling ends (plate_even_uv, plate_odd_uv) on every die, and match_after reads at worst 0.055, 0.059, 0.053 and 0.043% at tt, ss_cold, ss_hot and ff_cold over 8 seeds, met (clean-clone CI run of commit f03aee8, extracted); drift_max_pct reads at most 0.043% on seeded dies at ss_cold and 0.042% at ss_hot, against the plan's 0.04% (printed, no row); cmfb_ota1 at ss_cold is met by the OTA1 reference of attempt 4 (15.4 mV; docs/attempts/cmfb-ota1-ss-cold.md)
+     - done: the four summing-side plates held by transmission gates (pmos on the new complements eab and oab, opening 30-56 ps before the nmos, complement_lead_ps of the clkgen bench); every seeded ss_cold corner deck is accepted, the plates read 0.3-4.1 uV off vcm as each sampling ends (plate_even_uv, plate_odd_uv) on every die, and match_after reads at worst 0.055, 0.059, 0.053 and 0.043% at tt, ss_cold, ss_hot and ff_cold over 8 seeds, met (clean-clone CI run of commit f03aee8, extracted); drift_max_pct reads at most 0.043% on seeded dies at ss_cold and 0.042% at ss_hot, against the plan's 0.04% (printed, no row); cmfb_ota1 at ss_cold is met by the OTA1 reference of attempt 4 (15.4 mV; docs/attempts/cmfb-ota1-ss-cold.md); the 8 fF Cg plates keep an nmos alone (not measured; docs/notes/res1-summing-plates-at-ss-cold.md)
    * - R29
      - CI passes 60 minutes on the slower machine once the model is added
      - high
