@@ -142,7 +142,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        longest benches' time steps and solver options checked against the runs they replaced, and
        the short configurations run beside the long one; no row, corner or sample dropped
      - make test prints each configuration's wall time and the CPU time
-     - inside the limit: the clean-clone CI run of commit f03aee8 took 1498 s (signoff/rione.toml 1498 s wall, 10474 s of user CPU), on a machine about 1.35 times as fast as that of the run of commit de711f0 (2218 s, 16460 s of CPU); at the slowest speed measured on this kind of machine the same work would take about 3300-3600 s, so it stays listed in signoff/pending (ci:time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search beside the 32-code sweep, whose two decks run side by side, and the drawn cells, block benches and unit tests beside signoff/rione.toml
+     - inside the limit: the clean-clone CI runs of commits f03aee8 and a55157f took 1498 s and 1331 s (signoff/rione.toml 10474 s and 9233 s of user CPU), on a machine about 1.35 times as fast as that of the run of commit de711f0 (2218 s, 16460 s of CPU); at the slowest speed measured on this kind of machine the same work would take about 3300-3600 s, so it stays listed in signoff/pending (ci:time); mod and startup at a 1 ns step (mod with device bypass), match with bypass, the nominal search beside the 32-code sweep, whose two decks run side by side, and the drawn cells, block benches and unit tests beside signoff/rione.toml
    * - R19
      - Trim rows were measured at 27 C and 1.8 V at every corner
      - high
@@ -156,7 +156,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - see R18; the model takes its parameters from the match bench's own transfers and short decks
        (R24)
      - make test prints the CPU time
-     - open: the clean-clone CI run of commit f03aee8 took 11176 s of CPU (3.1 core-hours) and 1498 s on 8 cores, on a fast machine; at the slowest speed measured so far the same work would take about 7 core-hours and 3300-3600 s (R18)
+     - open: the clean-clone CI run of commit a55157f took 9940 s of CPU (2.8 core-hours) and 1331 s on 8 cores, on a fast machine; at the slowest speed measured so far the same work would take about 7 core-hours and 3300-3600 s (R18)
    * - R21
      - Step window and centre tolerance conflict; the centre leaned on a -0.034% parasitic (the odd
        banks held their half unit)
@@ -189,7 +189,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        the model's rows take match figures; its short decks (rione/blocks.py) and the model itself
        are its own share of a run, printed as model_cpu_s
      - model rows on every die; make test's CPU
-     - built: image_after reads at worst -65.0, -67.0, -71.3 and -66.4 dBc and sndr 56.4, 57.4, 57.6 and 56.6 dB at tt, ss_cold, ss_hot and ff_cold over 8 seeds (model, clean-clone CI run of commit f03aee8); the model's share of a match run is 7.5-18.1 s of CPU
+     - built: image_after reads at worst -64.4, -67.3, -70.8 and -66.9 dBc and sndr 56.4, 57.2, 57.3 and 56.9 dB at tt, ss_cold, ss_hot and ff_cold over 8 seeds (model, clean-clone CI run of commit a55157f); the model's share of a match run is 7.1-17.8 s of CPU
    * - R25
      - The locked stretch row caps_ratio was printed by no run
      - low
@@ -269,4 +269,4 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - the ladder at a quarter of its resistance (four strips in parallel for each resistor) and 1 pF
        on each tap (cells/quant.spice); the model carries the measured offsets on every die
      - the model's comparator deck on every die (model_off_high_mv, model_off_low_mv)
-     - done: the ladder at a quarter of its resistance and 1 pF on each tap put both trips within 0.7 mV of +-0.1 V at every corner (docs/notes/comparator-trip-inside-threshold.md); with the trips inside, one CI run (commit 833eaf7) read swing_res2 0.5115 V at tt; with them at +-0.1 V the swings read 0.317-0.349 V and the model's SNDR 56.4 dB at worst (clean-clone CI run of commit f03aee8)
+     - done: the ladder at a quarter of its resistance and 1 pF on each tap put both trips within 0.7 mV of +-0.1 V at every corner (docs/notes/comparator-trip-inside-threshold.md); with the trips inside, one CI run (commit 833eaf7) read swing_res2 0.5115 V at tt; with them at +-0.1 V the swings read 0.317-0.349 V and the model's SNDR 56.4 dB at worst (clean-clone CI runs of commits f03aee8 and a55157f)

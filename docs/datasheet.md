@@ -160,13 +160,13 @@ Minimum and maximum are taken over the corners at which a row is stated, with th
 | match_after, nominal circuit | Even/odd gain mismatch of the first resonator after trim, magnitude; code chosen at 27 C and 1.8 V on the same die and held (transistors) | at most 0.1, judged on the seeds | 0.03491 (ss_hot) | 0.03737 | 0.03737 (tt) | % | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed, not judged |
 | match_before, worst of 8 seeds | Even/odd gain mismatch of the first resonator before trim, at the built-in offset code, magnitude (transistors; printed) | no limit (printed) | 0.2123 (ss_hot) | 0.2257 | 0.2265 (ff_cold) |  | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed (stretch) |
 | match_before, nominal circuit | Even/odd gain mismatch of the first resonator before trim, at the built-in offset code, magnitude (transistors; printed) | no limit (printed) | 0.06046 (ff_cold) | 0.06107 | 0.06418 (ss_hot) |  | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | printed, not judged |
-| image_after, worst of 8 seeds | Image of the tone about fs/4 after trim (model) | at most -58, each of 8 seeds | -71.32 (ss_hot) | -64.98 | -64.98 (tt) | dBc | model | met |
+| image_after, worst of 8 seeds | Image of the tone about fs/4 after trim (model) | at most -58, each of 8 seeds | -70.83 (ss_hot) | -64.41 | -64.41 (tt) | dBc | model | met |
 | image_after, nominal circuit | Image of the tone about fs/4 after trim (model) | at most -58, judged on the seeds | -74.49 (ff_cold) | -73.72 | -68.65 (ss_hot) | dBc | model | printed, not judged |
-| image_before, worst of 8 seeds | Image of the tone about fs/4 before trim, at the built-in offset code (model; printed) | no limit (printed) | -59.66 (ss_hot) | -58.79 | -58.64 (ff_cold) |  | model | printed (stretch) |
+| image_before, worst of 8 seeds | Image of the tone about fs/4 before trim, at the built-in offset code (model; printed) | no limit (printed) | -59.53 (ss_hot) | -58.63 | -58.63 (tt) |  | model | printed (stretch) |
 | image_before, nominal circuit | Image of the tone about fs/4 before trim, at the built-in offset code (model; printed) | no limit (printed) | -70.56 (ff_cold) | -69.64 | -68.65 (ss_hot) |  | model | printed, not judged |
-| sndr, worst of 8 seeds | Peak SNDR in 7.6-8.4 MHz after trim, 8192-sample Hann record, tone at 8.1875 MHz (model) | at least 52, each of 8 seeds | 56.42 (tt) | 56.42 | 57.61 (ss_hot) | dB | model | met |
+| sndr, worst of 8 seeds | Peak SNDR in 7.6-8.4 MHz after trim, 8192-sample Hann record, tone at 8.1875 MHz (model) | at least 52, each of 8 seeds | 56.41 (tt) | 56.41 | 57.31 (ss_hot) | dB | model | met |
 | sndr, nominal circuit | Peak SNDR in 7.6-8.4 MHz after trim, 8192-sample Hann record, tone at 8.1875 MHz (model) | at least 52, judged on the seeds | 57.57 (ss_hot) | 58.19 | 58.64 (ff_cold) | dB | model | printed, not judged |
-| sndr_stretch, worst of 8 seeds | Peak SNDR, stretch (model) | at least 55, each of 8 seeds | 56.42 (tt) | 56.42 | 57.61 (ss_hot) | dB | model | printed (stretch) |
+| sndr_stretch, worst of 8 seeds | Peak SNDR, stretch (model) | at least 55, each of 8 seeds | 56.41 (tt) | 56.41 | 57.31 (ss_hot) | dB | model | printed (stretch) |
 | sndr_stretch, nominal circuit | Peak SNDR, stretch (model) | at least 55, judged on the seeds | 57.57 (ss_hot) | 58.19 | 58.64 (ff_cold) | dB | model | printed, not judged |
 | pm_ota1 | Phase margin of the first OTA at its feedback factor (transistors) | at least 60 | 68.14 (ss_cold) | 78.36 | 78.36 (tt) | deg | extracted ota1; schematic ota2 | met |
 | pm_ota2 | Phase margin of the second OTA at its feedback factor (transistors) | at least 60 | 84.81 (ss_cold) | 85.7 | 86.38 (ss_hot) | deg | extracted ota1; schematic ota2 | met |
@@ -197,13 +197,13 @@ Each value names its run: `signoff run signoff/rione.toml` at the corner of its 
 | match_after, nominal circuit | match.mis_after_pct | 0.03737 | 0.03653 | 0.03491 | 0.03706 | % | spec/match/CORNER |
 | match_before, worst of 8 seeds | match.mis_before_pct | 0.2257 (worst of 8) | 0.2197 (worst of 8) | 0.2123 (worst of 8) | 0.2265 (worst of 8) |  | spec/match/CORNER_sample_1..8 |
 | match_before, nominal circuit | match.mis_before_pct | 0.06107 | 0.06306 | 0.06418 | 0.06046 |  | spec/match/CORNER |
-| image_after, worst of 8 seeds | match.image_after_dbc | -64.98 (worst of 8) | -67.01 (worst of 8) | -71.32 (worst of 8) | -66.4 (worst of 8) | dBc | spec/match/CORNER_sample_1..8 |
+| image_after, worst of 8 seeds | match.image_after_dbc | -64.41 (worst of 8) | -67.3 (worst of 8) | -70.83 (worst of 8) | -66.93 (worst of 8) | dBc | spec/match/CORNER_sample_1..8 |
 | image_after, nominal circuit | match.image_after_dbc | -73.72 | -70.22 | -68.65 | -74.49 | dBc | spec/match/CORNER |
-| image_before, worst of 8 seeds | match.image_before_dbc | -58.79 (worst of 8) | -59.48 (worst of 8) | -59.66 (worst of 8) | -58.64 (worst of 8) |  | spec/match/CORNER_sample_1..8 |
+| image_before, worst of 8 seeds | match.image_before_dbc | -58.63 (worst of 8) | -59.28 (worst of 8) | -59.53 (worst of 8) | -58.66 (worst of 8) |  | spec/match/CORNER_sample_1..8 |
 | image_before, nominal circuit | match.image_before_dbc | -69.64 | -70.22 | -68.65 | -70.56 |  | spec/match/CORNER |
-| sndr, worst of 8 seeds | match.sndr_db | 56.42 (worst of 8) | 57.36 (worst of 8) | 57.61 (worst of 8) | 56.57 (worst of 8) | dB | spec/match/CORNER_sample_1..8 |
+| sndr, worst of 8 seeds | match.sndr_db | 56.41 (worst of 8) | 57.25 (worst of 8) | 57.31 (worst of 8) | 56.91 (worst of 8) | dB | spec/match/CORNER_sample_1..8 |
 | sndr, nominal circuit | match.sndr_db | 58.19 | 57.83 | 57.57 | 58.64 | dB | spec/match/CORNER |
-| sndr_stretch, worst of 8 seeds | match.sndr_db | 56.42 (worst of 8) | 57.36 (worst of 8) | 57.61 (worst of 8) | 56.57 (worst of 8) | dB | spec/match/CORNER_sample_1..8 |
+| sndr_stretch, worst of 8 seeds | match.sndr_db | 56.41 (worst of 8) | 57.25 (worst of 8) | 57.31 (worst of 8) | 56.91 (worst of 8) | dB | spec/match/CORNER_sample_1..8 |
 | sndr_stretch, nominal circuit | match.sndr_db | 58.19 | 57.83 | 57.57 | 58.64 | dB | spec/match/CORNER |
 | pm_ota1 | stab.pm1_deg | 78.36 | 68.14 | 77.28 | 76.88 | deg | spec/stab/CORNER |
 | pm_ota2 | stab.pm2_deg | 85.7 | 84.81 | 86.38 | 85.53 | deg | spec/stab/CORNER |
@@ -216,7 +216,7 @@ Each value names its run: `signoff run signoff/rione.toml` at the corner of its 
 
 These rows have values that miss their limit at some corner; the reason is the one on the pending list.
 
-- trim_low: missed: span_lo -1.4935% at tt, -1.4928% at ss_cold, -1.4914% at ss_hot, -1.4925% at ff_cold against -1.5 (span_hi 1.515-1.518% met), nominal 32-code sweeps in Gray order (two decks of 20 codes, extracted first resonator, signoff sim of each corner before the final OTA1 change; CI figures to follow): the loop's mean step is 0.0970% and the centre sits at code 15.36-15.39, where both span rows need 15.46-15.54; the bank's locked step row leaves no larger step, and two readings of the centre (the bench's Gray-order sweeps and a refit with the concurrent sample as its own column) disagree by 0.14 code, three times that window; four attempts in docs/attempts/trim-span-extracted.md, R21 in docs/design.md.
+- trim_low: missed: span_lo -1.4922% at tt, -1.4898% at ss_cold, -1.4894% at ss_hot, -1.4933% at ff_cold against -1.5 (span_hi 1.5159, 1.5164, 1.5187, 1.5167% met), nominal 32-code sweeps in Gray order (two decks of 20 codes, extracted first resonator, clean-clone CI runs of commits f03aee8 and a55157f, the same figures): the loop's mean step is 0.0970% and the centre sits at code 15.35-15.38, where both span rows need 15.46-15.54 (R21 in docs/design.md); the bank's locked step row leaves no larger step, and two readings of the centre (the bench's Gray-order sweeps, and a refit of the former sweeps with the other path's concurrent sample as a column of its own) disagree by 0.14 code, three times that window, so the replica is not moved on either; four attempts in docs/attempts/trim-span-extracted.md.
 
 Rows stated at fewer corners: agree at tt (the specification compares model and transistors at typical); notch at tt (the specification shows noise shaping at typical; tone and swings hold at every corner); power at tt (the specification states power at typical); skew_image at tt (the budget of the even/odd sampling skew is 10 ps, about -72 dBc of image; the row holds the model's image of the skew measured at typical, and the clkgen bench prints the spread of the sampling edges at ff_cold and ss_hot (make blocks) and at the crossed corners); quant_levels at tt (a count of wrong DAC levels is a logic figure: one run at typical catches a register loaded in the wrong phase, and make blocks prints the same count with the register margins at ff_cold); pm_ota2_at_tt at tt (the same figure and limit as the locked row pm_ota2, at typical alone, so that the planted fault ota2_cascode_length reruns one stab run rather than four).
 
@@ -226,9 +226,9 @@ image_after, image_before and sndr are figures of the behavioural model (rione/m
 
 | Row | Limit | Min | Typical (tt, nominal die) | Max | Unit | Dies | From |
 |---|---|---|---|---|---|---|---|
-| image_after | at most -58, each of 8 seeds | -79.46 (ss_hot sample 5) | -73.72 | -64.98 (tt sample 5) | dBc | 36 of 36 | model |
-| image_before | no limit (printed) | -79.46 (ss_hot sample 5) | -69.64 | -58.64 (ff_cold sample 8) | dBc | 36 of 36 | model |
-| sndr, sndr_stretch | at least 52, each of 8 seeds; at least 55, each of 8 seeds (stretch) | 56.42 at -4 dBFS (tt sample 4) | 58.19 at -4 dBFS | 58.85 at -3 dBFS (tt sample 8) | dB | 36 of 36 | model |
+| image_after | at most -58, each of 8 seeds | -83.26 (ss_hot sample 6) | -73.72 | -64.41 (tt sample 5) | dBc | 36 of 36 | model |
+| image_before | no limit (printed) | -81.62 (ss_hot sample 5) | -69.64 | -58.63 (tt sample 8) | dBc | 36 of 36 | model |
+| sndr, sndr_stretch | at least 52, each of 8 seeds; at least 55, each of 8 seeds (stretch) | 56.41 at -4 dBFS (tt sample 7) | 58.19 at -4 dBFS | 59.01 at -3 dBFS (ss_hot sample 8) | dB | 36 of 36 | model |
 
 Every die of the run (36) has its model.
 
@@ -264,4 +264,4 @@ Spectrum after trim from the model, not from the transistors: the nominal die at
 
 ![SNDR against input level, model](plots/datasheet_model_sndr.png)
 
-SNDR in 7.6-8.4 MHz against input level from the model, not from the transistors: sndr_by_level of spec/match/tt/model.json (the nominal die at tt) and spec/match/tt_sample_4/model.json (tt sample 4, the worst die), from `signoff run signoff/rione.toml`, run folder build/signoff/rione; each die at its corner's supply and temperature and its model code, an 8192-sample Hann record, tone at 8.1875 MHz. The worst die is the one of lowest peak SNDR in the run, tt sample 4. The limit is dotted, the stretch limit dash-dotted. The model's noise is an estimate from .noise (ngspice has no periodic noise analysis). `make sweep` draws the same curves in 1 dB steps (docs/sweep-sndr.md).
+SNDR in 7.6-8.4 MHz against input level from the model, not from the transistors: sndr_by_level of spec/match/tt/model.json (the nominal die at tt) and spec/match/tt_sample_7/model.json (tt sample 7, the worst die), from `signoff run signoff/rione.toml`, run folder build/signoff/rione; each die at its corner's supply and temperature and its model code, an 8192-sample Hann record, tone at 8.1875 MHz. The worst die is the one of lowest peak SNDR in the run, tt sample 7. The limit is dotted, the stretch limit dash-dotted. The model's noise is an estimate from .noise (ngspice has no periodic noise analysis). `make sweep` draws the same curves in 1 dB steps (docs/sweep-sndr.md).

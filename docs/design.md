@@ -162,7 +162,7 @@ so any systematic even/odd offset shows directly in trim_low or trim_high.
 Joint condition after extraction (R21). Both span rows hold when 15.5 x step - 1.5% exceeds the
 centre's offset from 15.5 codes, |centre - 15.5| x step. The match bench reads both on the nominal
 circuit from its 32-code sweeps (Gray order, two decks of 20 codes, docs/notes/match-sweep-sign-order.md),
-extracted first resonator, `signoff run signoff/rione.toml` in the clean-clone CI run of commit f03aee8:
+extracted first resonator, `signoff run signoff/rione.toml` in the clean-clone CI run of commit f03aee8 (the same figures in that of a55157f):
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
