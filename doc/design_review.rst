@@ -4,7 +4,7 @@ Design review findings
 The findings R1 to R12 come from the review of the plan, held before any circuit existed; R13 to R18
 from the review of the whole modulator at typical; R19 to R23 from the review of the work on corners,
 layout and the model; R24 to R28 from the review of the corners-and-layout work; R29 to R33 from the
-review of the plan that fills the model from the match bench; R34 and R35 from the first runs of that model. Each row gives the failing case, its severity, the fix or the reason for none,
+review of the plan that fills the model from the match bench; R34 and R35 from the first runs of that model; R36 from a reading of the documents. Each row gives the failing case, its severity, the fix or the reason for none,
 the bench, row or test that covers it, and its state today. A state names the run that made it and
 whether the figure comes from the model, the schematic or the extracted layout.
 
@@ -270,3 +270,10 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
        on each tap (cells/quant.spice); the model carries the measured offsets on every die
      - the model's comparator deck on every die (model_off_high_mv, model_off_low_mv)
      - done: the ladder at a quarter of its resistance and 1 pF on each tap put both trips within 0.7 mV of +-0.1 V at every corner (docs/notes/comparator-trip-inside-threshold.md); with the trips inside, one CI run (commit 833eaf7) read swing_res2 0.5115 V at tt; with them at +-0.1 V the swings read 0.317-0.349 V and the model's SNDR 56.4 dB at worst (clean-clone CI runs of commits f03aee8 and a55157f)
+   * - R36
+     - The documents gave the settle figure as the resonator's and each swing as the loop's, wider
+       than their runs
+     - low
+     - scope beside the figures (README, rione/datasheet.py)
+     - none: words only
+     - done: settle on a one-path stand-in; swing one record's

@@ -48,6 +48,14 @@ MODEL_LEVEL_DBFS = -6.0
 MODEL_PRINTED = {"image_after_dbc": "image_after", "image_before_dbc": "image_before", "sndr_db": "sndr",
                  "sndr_level_dbfs": "sndr_level", "model_code": "model_code", "trim_code": "trim_code"}
 PRINTED_TOLERANCE = 0.01
+# What each bench's deck holds, where the locked row's words say more than the deck simulates.
+SETTLE_SCOPE = ("on the settle bench's one-path stand-in (benches/settle.sp: the extracted OTA with bench "
+                "transmission gates and fixed capacitors, driven by ideal pulse phases); the resonator's own "
+                "switches, clock generator and loads are not in this figure, and settle more slowly")
+SWING_SCOPE = ("one record's figure, which follows the loop's path: the same deck at a 0.2 ns step read 0.419 V "
+               "(res1) and 0.445 V (res2) at tt, extracted, in `signoff run signoff/rione.toml` of the "
+               "clean-clone CI run of commit 489a2f7, an earlier state of the circuit (benches/mod.sp)")
+FIGURE_SCOPE = {"settle.ts_ns": SETTLE_SCOPE, "mod.swing1_v": SWING_SCOPE, "mod.swing2_v": SWING_SCOPE}
 NOISE_WORDS = "the model's noise is an estimate from .noise (ngspice has no periodic noise analysis)"
 BENCH_ERROR = re.compile(r"^match: (?!running\b)(.+)$", re.M)
 VERDICTS = {
@@ -1082,6 +1090,9 @@ def figures_section(lines, corners, command, run_text, report):
     for line in lines:
         low, typical, high = summary(line)
         about = line.row.get("about", "")
+        scope = FIGURE_SCOPE.get(line.row.get("figure", ""))
+        if scope:
+            about = f"{about}; {scope}"
         rows.append([line.label, about, line.limit, low, typical, high, line.row.get("unit", ""),
                      line.source, line.verdict])
     out += [table(["Row", "What it is", "Limit", "Min", "Typical (tt)", "Max", "Unit", "From", "Verdict"], rows), ""]
@@ -1184,7 +1195,7 @@ def plots_section(context):
                 f"Error of the first resonator's OTA against its final value, as a share of its largest "
                 f"step, from the phase start; the dotted lines are the 0.2% band. From `{command}` (run folder "
                 f"{run_text}, spec/settle/CORNER; {sources['settle']}); the legend gives each corner's "
-                "settling time, the settle row."]
+                f"settling time, the settle row, measured {SETTLE_SCOPE}."]
         if left.get("settle"):
             out.append(f"Left out: {left['settle']}.")
         out.append("")

@@ -44,11 +44,11 @@ not met stand in signoff/pending with their reason.
 | pm_ota2 | stab.pm2_deg | >= 60 deg | 85.7 | 84.8 | 86.4 | 85.5 | schematic OTA2 | met |
 | cmfb_ota1 | startup.cm1_err_mv | <= 25 mV | 16.8 | 15.4 | 14.1 | 20.9 | extracted OTA1 | met |
 | cmfb_ota2 | startup.cm2_err_mv | <= 25 mV | 13.8 | 21.6 | 17.0 | 16.8 | schematic OTA2 | met |
-| settle | settle.ts_ns | <= 25 ns | 6.20 | 6.71 | 7.90 | 5.09 | extracted OTA1 | met |
+| settle | settle.ts_ns | <= 25 ns | 6.20 | 6.71 | 7.90 | 5.09 | extracted OTA1 on the settle bench's one-path stand-in | met |
 | notch | mod.notch_db | >= 10 dB at tt | 24.7 | | | | extracted first resonator | met |
 | tone | mod.tone_dbfs | -7 to -5 dBFS | -5.84 | -5.92 | -5.98 | -5.90 | extracted first resonator | met |
-| swing_res1 | mod.swing1_v | <= 0.5 V | 0.322 | 0.379 | 0.376 | 0.355 | extracted first resonator | met |
-| swing_res2 | mod.swing2_v | <= 0.5 V | 0.317 | 0.339 | 0.349 | 0.339 | extracted first resonator | met |
+| swing_res1 | mod.swing1_v | <= 0.5 V | 0.322 | 0.379 | 0.376 | 0.355 | extracted first resonator, one record | met |
+| swing_res2 | mod.swing2_v | <= 0.5 V | 0.317 | 0.339 | 0.349 | 0.339 | extracted first resonator, one record | met |
 | power | mod.power_mw | <= 9 mW at tt | 1.75 | | | | extracted first resonator | met |
 | match_after | match.mis_after_pct | <= 0.1%, 8 seeds | 0.055 | 0.059 | 0.053 | 0.043 | extracted first resonator | met |
 | match_before (printed) | match.mis_before_pct | printed | 0.226 | 0.220 | 0.212 | 0.227 | extracted first resonator | printed |
@@ -63,6 +63,14 @@ not met stand in signoff/pending with their reason.
 | sndr_stretch (printed) | match.sndr_db | >= 55 dB | 56.4 | 57.2 | 57.3 | 56.9 | model | stretch, met |
 | agree | agree.delta_db | <= 1 dB at tt | 0.14 | | | | model against extracted first resonator | met |
 
+The settle figures are measured on the settle bench's one-path stand-in (benches/settle.sp: the
+extracted OTA with bench transmission gates and fixed capacitors, driven by ideal pulse phases); the
+resonator's own switches, clock generator and loads are not in this figure, and settle more slowly.
+The swing figures are each the largest of one 128-cycle record, which follows the loop's path: the
+same mod deck at a 0.2 ns step read 0.419 V (swing_res1) and 0.445 V (swing_res2) at tt with the
+first resonator extracted, in `signoff run signoff/rione.toml` of the clean-clone CI run of commit
+489a2f7, an earlier state of the circuit (benches/mod.sp).
+
 The project's own rows carry the planted faults:
 
 | project row | figure | limit | corners | value | from | state |
@@ -71,8 +79,8 @@ The project's own rows carry the planted faults:
 | quant_levels | quant.wrong_levels | 0 | tt | 0 | schematic | met |
 | pm_ota2_at_tt | stab.pm2_deg | >= 60 deg | tt | 85.7 | schematic OTA2 | met |
 
-Every figure comes from `signoff run signoff/rione.toml` in the clean-clone `.ci/run` of commit
-a55157f (the pending list, the documents and the datasheet were written from that run and committed
+Every figure of the two tables above comes from `signoff run signoff/rione.toml` in the clean-clone
+`.ci/run` of commit a55157f (the pending list, the documents and the datasheet were written from that run and committed
 after it), with the first resonator's OTA, capacitor array and trim bank simulated from their
 extracted layout. The match figures are the worst of 8 seeds, except the trim rows, which are the
 nominal circuit's; the trim rows come from a sweep of all 32 codes at the corner's own supply and
@@ -106,7 +114,7 @@ row on the extraction:
 
 | configuration | cell | DRC (KLayout, Magic) | LVS | row | tt | ss_cold | ss_hot | ff_cold | area |
 |---|---|---|---|---|---|---|---|---|---|
-| signoff/ota1.toml | ota1 | 0 errors | match | settle_extracted, <= 25 ns | 6.20 | 6.71 | 7.90 | 5.09 | 10482 um^2 |
+| signoff/ota1.toml | ota1 | 0 errors | match | settle_extracted, <= 25 ns (one-path stand-in, as settle) | 6.20 | 6.71 | 7.90 | 5.09 | 10482 um^2 |
 | signoff/res1_caps.toml | res1_caps | 0 errors | match | caps_centre (project row), within +-0.02% | -0.0000024 | -0.0000020 | -0.0000020 | -0.0000030 | 20383 um^2 |
 | signoff/trimbank.toml | trimbank | 0 errors | match | bank_step, <= 0.1% | 0.09969 | 0.09963 | 0.09962 | 0.09994 | 1819 um^2 |
 

@@ -151,8 +151,8 @@ Minimum and maximum are taken over the corners at which a row is stated, with th
 | agree | Model against transistors: demodulated tone amplitude of the 128-sample record (model and transistors) | at most 1 | 0.145 (tt) | 0.145 | 0.145 (tt) | dB | model against the transistors | met |
 | notch | Noise shaping at typical: tone-free noise 3-6 MHz from fs/4 over the noise within 1 MHz of it, 128-cycle record (transistors) | at least 10 | 24.68 (tt) | 24.68 | 24.68 (tt) | dB | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
 | tone | Demodulated in-band tone of a -6 dBFS input, 128 cycles, within 1 dB of its input (transistors) | -7 to -5 | -5.975 (ss_hot) | -5.843 | -5.843 (tt) | dBFS | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| swing_res1 | First resonator output, largest differential magnitude at the phase ends over 128 cycles (transistors) | at most 0.5 | 0.3222 (tt) | 0.3222 | 0.3794 (ss_cold) | V | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
-| swing_res2 | Second resonator output, largest differential magnitude at the phase ends over 128 cycles (transistors) | at most 0.5 | 0.317 (tt) | 0.317 | 0.3493 (ss_hot) | V | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| swing_res1 | First resonator output, largest differential magnitude at the phase ends over 128 cycles (transistors); one record's figure, which follows the loop's path: the same deck at a 0.2 ns step read 0.419 V (res1) and 0.445 V (res2) at tt, extracted, in `signoff run signoff/rione.toml` of the clean-clone CI run of commit 489a2f7, an earlier state of the circuit (benches/mod.sp) | at most 0.5 | 0.3222 (tt) | 0.3222 | 0.3794 (ss_cold) | V | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
+| swing_res2 | Second resonator output, largest differential magnitude at the phase ends over 128 cycles (transistors); one record's figure, which follows the loop's path: the same deck at a 0.2 ns step read 0.419 V (res1) and 0.445 V (res2) at tt, extracted, in `signoff run signoff/rione.toml` of the clean-clone CI run of commit 489a2f7, an earlier state of the circuit (benches/mod.sp) | at most 0.5 | 0.317 (tt) | 0.317 | 0.3493 (ss_hot) | V | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
 | power | Power from the supply and the references over the 128 cycles (transistors) | at most 9 | 1.746 (tt) | 1.746 | 1.746 (tt) | mW | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
 | cmfb_ota1 | Clean CMFB start-up of the first OTA: worst output common-mode error 1.5 to 2.0 us after power-up, from both rails (transistors) | at most 25 | 14.06 (ss_hot) | 16.83 | 20.91 (ff_cold) | mV | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
 | cmfb_ota2 | Clean CMFB start-up of the second OTA: worst output common-mode error 1.5 to 2.0 us after power-up, from both rails (transistors) | at most 25 | 13.81 (tt) | 13.81 | 21.59 (ss_cold) | mV | extracted ota1, res1_caps, trimbank; schematic bootsw, clkgen, comparator, ota2 | met |
@@ -170,7 +170,7 @@ Minimum and maximum are taken over the corners at which a row is stated, with th
 | sndr_stretch, nominal circuit | Peak SNDR, stretch (model) | at least 55, judged on the seeds | 57.57 (ss_hot) | 58.19 | 58.64 (ff_cold) | dB | model | printed, not judged |
 | pm_ota1 | Phase margin of the first OTA at its feedback factor (transistors) | at least 60 | 68.14 (ss_cold) | 78.36 | 78.36 (tt) | deg | extracted ota1; schematic ota2 | met |
 | pm_ota2 | Phase margin of the second OTA at its feedback factor (transistors) | at least 60 | 84.81 (ss_cold) | 85.7 | 86.38 (ss_hot) | deg | extracted ota1; schematic ota2 | met |
-| settle | First resonator's OTA settles to 0.2% at its feedback factor, largest step; extracted once drawn (transistors) | at most 25 | 5.093 (ff_cold) | 6.201 | 7.904 (ss_hot) | ns | extracted layout (ota1) | met |
+| settle | First resonator's OTA settles to 0.2% at its feedback factor, largest step; extracted once drawn (transistors); on the settle bench's one-path stand-in (benches/settle.sp: the extracted OTA with bench transmission gates and fixed capacitors, driven by ideal pulse phases); the resonator's own switches, clock generator and loads are not in this figure, and settle more slowly | at most 25 | 5.093 (ff_cold) | 6.201 | 7.904 (ss_hot) | ns | extracted layout (ota1) | met |
 | skew_image | Image of a -6 dBFS tone at 8.1875 MHz in the ideal loop with the even/odd sampling skew of the phase generator alone (model, skew from transistors) | at most -70 | -89.66 (tt) | -89.66 | -89.66 (tt) | dBc | schematic | met |
 | quant_levels | DAC levels of the quantizer's path registers and decode that differ from the decisions, over 20 phases (transistors) | at most 0 | 0 (tt) | 0 | 0 (tt) |  | schematic | met |
 | pm_ota2_at_tt | Phase margin of the second OTA at its feedback factor, at typical (transistors) | at least 60 | 85.7 (tt) | 85.7 | 85.7 (tt) | deg | extracted ota1; schematic ota2 | met |
@@ -244,7 +244,7 @@ Hann-windowed spectrum of the whole modulator's record at tt, a -6 dBFS input to
 
 ![Settling](plots/datasheet_settle.png)
 
-Error of the first resonator's OTA against its final value, as a share of its largest step, from the phase start; the dotted lines are the 0.2% band. From `signoff run signoff/rione.toml` (run folder build/signoff/rione, spec/settle/CORNER; extracted layout (ota1)); the legend gives each corner's settling time, the settle row.
+Error of the first resonator's OTA against its final value, as a share of its largest step, from the phase start; the dotted lines are the 0.2% band. From `signoff run signoff/rione.toml` (run folder build/signoff/rione, spec/settle/CORNER; extracted layout (ota1)); the legend gives each corner's settling time, the settle row, measured on the settle bench's one-path stand-in (benches/settle.sp: the extracted OTA with bench transmission gates and fixed capacitors, driven by ideal pulse phases); the resonator's own switches, clock generator and loads are not in this figure, and settle more slowly.
 
 ### Layout
 
