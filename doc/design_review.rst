@@ -269,7 +269,7 @@ margin or a figure untrustworthy; *low* costs time or clarity only.
      - the ladder at a quarter of its resistance (four strips in parallel for each resistor) and 1 pF
        on each tap (cells/quant.spice); the model carries the measured offsets on every die
      - the model's comparator deck on every die (model_off_high_mv, model_off_low_mv)
-     - done: the ladder at a quarter of its resistance and 1 pF on each tap put both trips within 0.7 mV of +-0.1 V at every corner (docs/notes/comparator-trip-inside-threshold.md); with the trips inside, one CI run (commit 833eaf7) read swing_res2 0.5115 V at tt; with them at +-0.1 V the swings read 0.317-0.349 V and the model's SNDR 56.4 dB at worst (clean-clone CI runs of commits f03aee8 and a55157f)
+     - done: the ladder at a quarter of its resistance and 1 pF on each tap put both trips within 0.7 mV of +-0.1 V at every corner (docs/notes/comparator-trip-inside-threshold.md); with the trips inside, one CI run (commit 833eaf7) read swing_res2 0.5115 V at tt; with them at +-0.1 V swing_res2 read 0.317-0.349 V (one record a corner, extracted first resonator) and the model's SNDR 56.4 dB at worst (clean-clone CI runs of commits f03aee8 and a55157f)
    * - R36
      - The documents gave the settle figure as the resonator's and each swing as the loop's, wider
        than their runs
